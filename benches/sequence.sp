@@ -1,0 +1,46 @@
+boapump power-state sequence bench
+.include ../ip/boapump.spice
+
+* supply: ramp up with EN low, then down and up again with EN high
+vdd vdd 0 pwl 0 0 1u {vdd} 14.5u {vdd} 15u 0 15.5u 0 16.5u {vdd}
+vbench vbench 0 pwl 0 0 1u {vdd} 14.5u {vdd} 15u 0 15.5u 0 16.5u {vdd}
+
+* clock, 20 MHz through 50 ohm, paused from 7 to 9 us
+vck ck 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+vrun run 0 pwl 0 {vdd} 7u {vdd} 7.001u 0 9u 0 9.001u {vdd}
+xgate ck run 0 0 vbench vbench ckg sky130_fd_sc_hd__and2_2
+rck ckg clk 50
+
+* enable at 2 us, disable from 11 to 12 us
+ven en0 0 pwl 0 0 2u 0 2.001u {vdd} 11u {vdd} 11.001u 0 12u 0 12.001u {vdd}
+xben en0 0 0 vbench vbench enb sky130_fd_sc_hd__buf_2
+ren enb en 100
+
+* reference through 10 kohm
+vref ref 0 1.2
+rref ref vref 10k
+
+* photodiode: 200 uA, 1 mA from 4.5 to 6 us
+vrx rx 0 0.9
+iload cathode rx pwl(0 0 0.2u 200u 4.5u 200u 4.51u 1m 6u 1m 6.01u 200u)
+cpd cathode rx 1p
+xdpd rx cathode sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80
+
+xdut vdd 0 en clk vref cathode pgood boapump
+cpg pgood 0 5f
+
+.control
+shell rm -f probes.txt
+.include sequence_probes.spice
+save v(cathode) v(xdut.phl) v(xdut.vbulk)
+tran 0.5n 21u
+
+* VOUT at the end, VBULK at the first main edge
+meas tran vout_final avg v(cathode) from=20u to=21u
+meas tran first_main when v(xdut.phl)=0.9 rise=1 td=2u
+meas tran vbulk_main_v find v(xdut.vbulk) at=$&first_main
+
+* junction and rating probes, judged by the post script
+.include sequence_probes.measure.spice
+.endc
+.end

@@ -1,0 +1,49 @@
+* supervisor
+.subckt supervisor CLK RSTB VDD VSS
+
+* power-on delay
+* 500 kohm into 2 pF: about 0.7 us past a settled supply
+xrp VDD POR VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xcp POR VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* dump the delay node into a falling supply
+xmpd POR POR VDD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip1 POR PORB VDD VSS supervisor_inverter
+xip2 PORB PORQ VDD VSS supervisor_inverter
+
+* missing clock, one timer for each level
+* 500 kohm into 0.4 pF: a level held past about 150 ns trips
+xic CLK CLKB VDD VSS supervisor_inverter
+xrh VDD TIMEH VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xch TIMEH VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xnh TIMEH CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrl VDD TIMEL VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xcl TIMEL VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xnl TIMEL CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xih TIMEH OKH VDD VSS supervisor_inverter
+xil TIMEL OKL VDD VSS supervisor_inverter
+
+* combine into RSTB
+xnand PORQ OKH OKL RSTN VDD VSS supervisor_nand3
+xout RSTN RSTB VDD VSS supervisor_inverter
+
+* estimated wire loads
+cw1 POR VSS 5f
+cw2 TIMEH VSS 5f
+cw3 TIMEL VSS 5f
+cw4 RSTB VSS 10f
+.ends supervisor
+
+* long-channel inverter, low crowbar on slow inputs
+.subckt supervisor_inverter IN OUT VDD VSS
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends supervisor_inverter
+
+.subckt supervisor_nand3 A B C OUT VDD VSS
+xn1 OUT A N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3 N2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 OUT A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 OUT B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp3 OUT C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends supervisor_nand3
