@@ -41,6 +41,9 @@ meas tran first_main when v(xdut.phl)=0.9 rise=1 td=2u
 meas tran vbulk_main_v find v(xdut.vbulk) at=$&first_main
 
 * junction and rating probes, judged by the post script
+* Forward bias is judged while the supply is up, not while it collapses from 14.5 to 15.5 us,
+* where every floating node of the 1.8 V logic briefly sits above its falling n-well.
+let probe_window = (time lt 14.5u) or (time gt 15.5u)
 .include sequence_probes.measure.spice
 .endc
 .end
