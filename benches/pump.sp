@@ -7,8 +7,10 @@ vbench vbench 0 pwl 0 0 0.2u {vdd}
 
 * clock, 20 MHz through 50 ohm
 vck ck 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-xbck ck 0 0 vbench vbench ckb sky130_fd_sc_hd__buf_4
+xbck ck 0 0 vbench vbench ckb sky130_fd_sc_hd__buf_16
 rck ckb clk 50
+* line capacitance, about 1 ns edges
+cck clk 0 5p
 
 * enable at 1 us
 ven en0 0 pwl 0 0 1u 0 1.001u {vdd}

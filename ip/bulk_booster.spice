@@ -59,8 +59,11 @@ XMD BN VBULK BND PWT sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * PHASE is AUXEN and not AUXD. Only its rise after AUXD is slowed, by about 5 ns,
 * so that BND has fallen and MX is off before X is lifted. The rise with AUXEN is
 * fast and lifts X before BN first rises.
-XSP SLOW AUXD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* SP: 0.42/4, the weak pull-up that sets the delay
+XSP SLOW AUXD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* SP: 0.42/1, the weak pull-up that sets the delay into CSLOW
+* A long-channel pull-up alone coupled AUXD's falling edge into SLOW and drove it 0.54 V below
+* VSS, so the delay now comes from a shorter device into a capacitor.
+XCSLOW SLOW VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XSN SLOW AUXD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * SN: 0.5/0.15, fast fall of SLOW when AUXD rises
 XGP1 PHASEB SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -11,12 +11,14 @@ xmr1 VDD BL BR VSS sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 nf=4 ad=5.8 as=8.7 pd=
 xml2 VOUT BR BL VBULK sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=60 ps=72
 xmr2 VOUT BL BR VBULK sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=60 ps=72
 
-* bulk switch and bulk blocking
+* bulk blocking and bulk switch
+* The blocking switch sits on the BL side, so that while blocked the middle node hangs from VBULK
+* through ML3 and never rises above it.
 * 10 um each: VBULK only tracks the well and CBULK leakage in run
-xml3 BLX BR BL VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
-xml4 VBULK BSC BLX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
-xmr3 BRX BL BR VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
-xmr4 VBULK BSC BRX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
+xml4 BLX BSC BL VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
+xml3 VBULK BR BLX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
+xmr4 BRX BSC BR VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
+xmr3 VBULK BL BRX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
 
 * hold switch, native, gated by HOLDH
 * 20 um: 0.1 V at 200 uA once HOLDH reaches VBULK
@@ -25,8 +27,9 @@ xmh VDD HOLDH VOUT VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 nf=2 ad=2.9 as=5.8
 * rest tie, VBULK to max(VDD, VOUT)
 * The native follower keeps VBULK within its threshold of a ramping VDD before the pFETs can turn on.
 xmt0 VDD VDD VBULK VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmt1 RTX RESTG VDD VBULK sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmt2 VBULK VOUT RTX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* 20 um each: carries the 20 uA that CBULK draws from a supply ramp of 1.8 V/us with 0.1 V lag
+xmt1 RTX RESTG VDD VBULK sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+xmt2 VBULK VOUT RTX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
 
 * level shifter, blocking control
 xsb BLOCK BSC BSCB VBULK VDD VSS pump_core_shifter
@@ -44,8 +47,9 @@ xda1 AUXF DA VDD VSS pump_core_inverter wn=1 wp=3
 xda2 DA PHA VDD VSS pump_core_inverter wn=4 wp=12
 xdb1 AUXBF DB VDD VSS pump_core_inverter wn=1 wp=3
 xdb2 DB PHAB VDD VSS pump_core_inverter wn=4 wp=12
-xdd1 AUXDF DD VDD VSS pump_core_inverter wn=0.42 wp=1
-xdd2 DD PHD VDD VSS pump_core_inverter wn=1 wp=3
+* CD stage as strong as CA stage: BND moves hard under MS and MD and kicks PHD
+xdd1 AUXDF DD VDD VSS pump_core_inverter wn=1 wp=3
+xdd2 DD PHD VDD VSS pump_core_inverter wn=4 wp=12
 
 * estimated wire loads
 cwbl BL VSS 60f
@@ -72,8 +76,10 @@ xp2 LAT OUTB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 
 * output stage floored at VDD by a native pull-down
 xp3 OUT OUTB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xn3 OUT OUTB VDD VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.6 ps=4.6
-cw1 OUTB VSS 3f
-cw2 LAT VSS 3f
+* latch nodes loaded to 20 fF each, because the full VBULK swing of one node kicked the other
+* 0.46 V below VSS through the latch pFET's gate capacitance
+xcl1 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xcl2 LAT VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 .ends pump_core_shifter
 
 * 1.8 V inverter
