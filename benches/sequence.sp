@@ -2,12 +2,14 @@ boapump power-state sequence bench
 .include ../ip/boapump.spice
 
 * supply: ramp up with EN low, then down and up again with EN high
-vdd vdd 0 pwl 0 0 1u {vdd} 14.5u {vdd} 15u 0 15.5u 0 16.5u {vdd}
-vbench vbench 0 pwl 0 0 1u {vdd} 14.5u {vdd} 15u 0 15.5u 0 16.5u {vdd}
+vdd vdd 0 pwl 0 0 1u {vdd} 14.5u {vdd} 15.5u 0 16u 0 17u {vdd}
+vbench vbench 0 pwl 0 0 1u {vdd} 14.5u {vdd} 15.5u 0 16u 0 17u {vdd}
 
 * clock, 20 MHz through 50 ohm, paused from 7 to 9 us
+* It also stops from 14.3 us until the supply returns at 16 us, because the Icarus shim aborts on
+* a rejected time step when the clock keeps toggling through a collapsing supply.
 vck ck 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-vrun run 0 pwl 0 {vdd} 7u {vdd} 7.001u 0 9u 0 9.001u {vdd}
+vrun run 0 pwl 0 {vdd} 7u {vdd} 7.001u 0 9u 0 9.001u {vdd} 14.3u {vdd} 14.301u 0 16u 0 16.001u {vdd}
 xgate ck run 0 0 vbench vbench ckg sky130_fd_sc_hd__and2_2
 xbck ckg 0 0 vbench vbench ckd sky130_fd_sc_hd__buf_16
 rck ckd clk 50
