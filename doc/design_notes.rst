@@ -1,7 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. Every figure here is
+from a schematic simulation made while designing, not from the CI run. Entries under Benches and
+Pump core come from the sequence and pump benches at tt (the supply collapse entry at ss). Those
+under Bulk booster come from its block bench (benches/blocks/booster.sp, with scratch copies of
+the diode models where said) and, for the last entry, the sequence bench at tt. The power-good
+entries come from the detector bench, and the sequencer entries from a co-simulation walk deck
+and the Icarus testbench.
 
 Benches
 -------

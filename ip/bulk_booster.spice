@@ -77,7 +77,7 @@ XIN PHASE PHASEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * bleed PWT
 * Before the clocks start nothing else defines PWT, and a p-well held only by junctions
-* stalls the simulator and could float up in silicon. 1 Mohm costs about 2 uA from BN.
+* stalls the simulator and could float up in silicon. 1 Mohm costs 2 to 4 uA from BN.
 XRPW PWT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * deep n-well junctions
