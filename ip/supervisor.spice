@@ -11,7 +11,7 @@ xip1 POR PORB VDD VSS supervisor_inverter
 xip2 PORB PORQ VDD VSS supervisor_inverter
 
 * missing clock, one timer for each level
-* 500 kohm into 0.4 pF: a level held past about 150 ns trips
+* 500 kohm into 0.4 pF: RSTB falls about 85 ns after the last clock edge at tt
 xic CLK CLKB VDD VSS supervisor_inverter
 xrh VDD TIMEH VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xch TIMEH VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
