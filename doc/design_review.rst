@@ -92,6 +92,6 @@ none does yet.
      - serious
      - Cite a documented transient limit for the 1.8 V devices, or move the analog blocks to
        5 V devices and redo the budgets.
-     - still open. The sequence bench at ff in the CI run of commit 987ab7c (schematic) shows
+     - still open. The sequence bench at ff in the CI run of commit 0713f0a (schematic) shows
        the 1.8 V aux drivers of CA and CD at 2.1 to 2.3 V, kicked by the booster, and no documented transient limit has been found yet.
        The ratings row stands in signoff/pending with its figure.

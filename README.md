@@ -34,7 +34,7 @@ immunity", IEICE Electronics Express, 2009, sections 2 and 3).
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 987ab7c, on the
+Every figure below comes from `bash .ci/run` on a clean clone of commit 0713f0a, on the
 schematic (no part is drawn or extracted yet), with the whole circuit on transistors and the
 sequencer co-simulated in Icarus. VOUT, ripple and forward voltage are specified on the extracted
 core, so these three are not signed off until the core is drawn.
