@@ -51,6 +51,16 @@ meas tran vbulk_main_v find v(xdut.vbulk) at=$&first_main
 * held in reset, and floating nodes of the 1.8 V logic briefly sit above their falling n-well.
 meas tran vdd_level max v(vdd)
 let probe_window = v(vdd) ge 0.9*vdd_level
+
+* pFET forward windows, printed beside the judged figures
+* The ramp window spans both up-ramps of the supply from 0 V, most of which probe_window leaves out.
+let ramp_window = (time le 1u) | ((time ge 16u) & (time le 17u))
+* The run window takes the stretches at 200 uA with EN high and the clock running, and counts a
+* sample only once VOUT is within 2 % of its final value, the wake figure's settling band. A slow
+* wake at ss then shortens the window instead of letting the ramp state into it.
+let at_load = ((time ge 2u) & (time le 4.5u)) | ((time ge 6.01u) & (time le 7u))
+let at_load = at_load | ((time ge 9u) & (time le 11u)) | ((time ge 12u) & (time le 14.3u))
+let run_window = at_load & (v(cathode) ge 0.98*vout_final)
 .include sequence_probes.measure.spice
 .endc
 .end

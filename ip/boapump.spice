@@ -10,7 +10,7 @@
 
 * sequencing
 xsup CLK RSTB VDD VSS supervisor
-xseq CLK EN RSTB PGOOD MAIN MAINB AUX AUXB AUXD AUXEN BLOCK HOLD REST VDD VSS sequencer
+xseq CLK EN RSTB PGOOD MAIN MAINB AUX AUXB AUXD AUXEN BLOCK HOLD VDD VSS sequencer
 xpg VOUT VREF PGOOD VDD VSS power_good
 
 * clock front stages
@@ -21,7 +21,7 @@ xfab AUXB AUXBF VDD VSS clock_driver
 xfd AUXD AUXDF VDD VSS clock_driver
 
 * doubler core and bulk booster
-xcore VDD VSS VOUT VBULK BL BR PHL PHR PHA PHAB PHD MAINF MAINBF AUXF AUXBF AUXDF BLOCK HOLD REST pump_core
+xcore VDD VSS VOUT VBULK BL BR PHL PHR PHA PHAB PHD MAINF MAINBF AUXF AUXBF AUXDF BLOCK HOLD pump_core
 xboost BN BND VBULK AUXF AUXBF AUXDF AUXEN VDD VSS bulk_booster
 
 * flying capacitors, top plate on the pumped node
@@ -47,4 +47,13 @@ cwbr BR VSS 0.1p
 cwbn BN VSS 0.05p
 cwout VOUT VSS 0.2p
 cwab PHAB VSS 0.02p
+* routing from the sequencer's output buffers to the clock drivers and the core
+cwmain MAIN VSS 20f
+cwmainb MAINB VSS 20f
+cwaux AUX VSS 20f
+cwauxb AUXB VSS 20f
+cwauxd AUXD VSS 20f
+cwauxen AUXEN VSS 20f
+cwblock BLOCK VSS 20f
+cwhold HOLD VSS 20f
 .ends boapump

@@ -1,5 +1,6 @@
 * boapump drawn core
-.subckt pump_core VDD VSS VOUT VBULK BL BR PHL PHR PHA PHAB PHD MAINF MAINBF AUXF AUXBF AUXDF BLOCK HOLD REST
+* The core is written flat, so that its extracted netlist keeps these net names for the probes.
+.subckt pump_core VDD VSS VOUT VBULK BL BR PHL PHR PHA PHAB PHD MAINF MAINBF AUXF AUXBF AUXDF BLOCK HOLD
 
 * precharge, native in the substrate
 * 40 um: 120 ohm at ss -20 C, so CL recharges with a 2.4 ns time constant
@@ -19,71 +20,93 @@ xml4 BLX BSC BL VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.
 xml3 VBULK BR BLX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
 xmr4 BRX BSC BR VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
 xmr3 VBULK BL BRX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
+* middle nodes held to VBULK
+* While blocked, the opposite node's edge kicked BLX 0.26 V above VBULK through the gate overlap of
+* ML3. 100 fF to VBULK holds the kick under 0.05 V.
+xclx BLX VBULK sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrx BRX VBULK sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * hold switch, native, gated by HOLDH
 * 20 um: 0.1 V at 200 uA once HOLDH reaches VBULK
 xmh VDD HOLDH VOUT VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 nf=2 ad=2.9 as=5.8 pd=12.6 ps=25.2
 
-* rest tie, VBULK to max(VDD, VOUT)
-* The native follower keeps VBULK within its threshold of a ramping VDD before the pFETs can turn on.
-xmt0 VDD VDD VBULK VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* 20 um each: carries the 20 uA that CBULK draws from a supply ramp of 1.8 V/us with 0.1 V lag
-xmt1 RTX RESTG VDD VBULK sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
-xmt2 VBULK VOUT RTX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+* return BL and BR to VDD in boost
+* A clock pause or a disable can leave BL or BR stranded up to 0.9 V above VDD, and the first
+* main edge after the boost would then slam it into VDD through ML1 or MR1.
+* 4 um: 20 pF back to VDD well within the 1 us boost
+xmlr VDD HOLDH BL VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrr VDD HOLDH BR VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* level shifter, blocking control
-xsb BLOCK BSC BSCB VBULK VDD VSS pump_core_shifter
-xsh HOLD HOLDH HOLDB VBULK VDD VSS pump_core_shifter
-xsr REST RESTO RESTG VBULK VDD VSS pump_core_shifter
+* rest tie
+* A native follower only lifts VBULK toward VDD and never pulls it down, so in rest VBULK falls
+* only with the highest diffusion of its well. No p+ on VDD sits in the VBULK well.
+* 40 um: VBULK trails a 1.8 V/us supply ramp by under 0.4 V, with the 21 uA that CBULK and the well draw
+xmt VDD VDD VBULK VSS sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 nf=4 ad=5.8 as=8.7 pd=24.6 ps=31.2
+
+* blocking shifter, BSC from VDD to VBULK
+* OUT swings VDD..VBULK and follows IN; OUTB swings 0..VBULK, inverted.
+xsbin BSBI BLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbip BSBI BLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-downs see VBULK, so thick oxide; 2 um beats the 1 um latch at ss
+xsbn1 BSCB BLOCK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xsbn2 BSBL BSBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* weak cross-coupled latch
+xsbp1 BSCB BSBL VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
+xsbp2 BSBL BSCB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
+* output stage floored at VDD by a native pull-down
+xsbp3 BSC BSCB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xsbn3 BSC BSCB VDD VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* latch nodes loaded to 20 fF each, because the full VBULK swing of one node kicked the other
+* 0.46 V below VSS through the latch pFET's gate capacitance
+xsbc1 BSCB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xsbc2 BSBL VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* hold shifter, HOLDH from VDD to VBULK, the same circuit
+xshin HSHI HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xship HSHI HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshn1 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xshn2 HSHL HSHI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xshp1 HOLDB HSHL VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
+xshp2 HSHL HOLDB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
+xshp3 HOLDH HOLDB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xshn3 HOLDH HOLDB VDD VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xshc1 HOLDB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xshc2 HSHL VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * main drivers, last two stages
-xdl1 MAINF DL VDD VSS pump_core_inverter wn=4 wp=12
-xdl2 DL PHL VDD VSS pump_core_inverter wn=16 wp=48
-xdr1 MAINBF DR VDD VSS pump_core_inverter wn=4 wp=12
-xdr2 DR PHR VDD VSS pump_core_inverter wn=16 wp=48
+* 16/48 um: CL and its 0.4 pF bottom plate switch in about 2 ns
+xdl1n DL MAINF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdl1p DL MAINF VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdl2n PHL DL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdl2p PHL DL VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdr1n DR MAINBF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdr1p DR MAINBF VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdr2n PHR DR VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdr2p PHR DR VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * auxiliary drivers, last two stages
-xda1 AUXF DA VDD VSS pump_core_inverter wn=1 wp=3
-xda2 DA PHA VDD VSS pump_core_inverter wn=4 wp=12
-xdb1 AUXBF DB VDD VSS pump_core_inverter wn=1 wp=3
-xdb2 DB PHAB VDD VSS pump_core_inverter wn=4 wp=12
+* 4/12 um: CA and its 0.1 pF bottom plate switch in about 3 ns
+xda1n DA AUXF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xda1p DA AUXF VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xda2n PHA DA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xda2p PHA DA VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdb1n DB AUXBF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdb1p DB AUXBF VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdb2n PHAB DB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdb2p PHAB DB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * CD stage as strong as CA stage: BND moves hard under MS and MD and kicks PHD
-xdd1 AUXDF DD VDD VSS pump_core_inverter wn=1 wp=3
-xdd2 DD PHD VDD VSS pump_core_inverter wn=4 wp=12
+xdd1n DD AUXDF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdd1p DD AUXDF VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdd2n PHD DD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdd2p PHD DD VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * estimated wire loads
 cwbl BL VSS 60f
 cwbr BR VSS 60f
 cwbsc BSC VSS 10f
 cwhold HOLDH VSS 10f
-cwrest RESTG VSS 10f
 cwout VOUT VSS 40f
 cwbulk VBULK VSS 40f
 cwphl PHL VSS 30f
 cwphr PHR VSS 30f
 .ends pump_core
-
-* VDD to VBULK shifter
-* OUT swings VDD..VBULK and follows IN; OUTB swings 0..VBULK, inverted.
-.subckt pump_core_shifter IN OUT OUTB VBULK VDD VSS
-xi IN INB VDD VSS pump_core_inverter wn=0.42 wp=1
-* pull-downs see VBULK, so thick oxide; 2 um beats the 1 um latch at ss
-xn1 OUTB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xn2 LAT INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* weak cross-coupled latch
-xp1 OUTB LAT VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
-xp2 LAT OUTB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
-* output stage floored at VDD by a native pull-down
-xp3 OUT OUTB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xn3 OUT OUTB VDD VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* latch nodes loaded to 20 fF each, because the full VBULK swing of one node kicked the other
-* 0.46 V below VSS through the latch pFET's gate capacitance
-xcl1 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcl2 LAT VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-.ends pump_core_shifter
-
-* 1.8 V inverter
-.subckt pump_core_inverter IN OUT VDD VSS wn=1 wp=2
-xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends pump_core_inverter

@@ -15,12 +15,14 @@ module sequencer #(
     output logic AUXD,
     output logic AUXEN,
     output logic BLOCK,
-    output logic HOLD,
-    output logic REST
+    output logic HOLD
 );
 
     localparam int COUNT_LAST = 2 * BOOST_CYCLES - 1;
     localparam int COUNT_BITS = $clog2(COUNT_LAST + 1);
+
+    // In run the booster refreshes VBULK for two aux periods out of every 2^(COUNT_BITS - 1).
+    localparam int REFRESH_BITS = COUNT_BITS - 2;
 
     // Rest is the reset itself, so the state flops reset straight into boost.
     // This saves the wake one clock cycle after the synchroniser.
@@ -60,9 +62,6 @@ module sequencer #(
 
     assign reset_n = enable_sync[1];
 
-    // Flag rest for the VBULK tie, straight from the synchroniser flop
-    assign REST = ~reset_n;
-
     // Synchronise power good
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) pgood_sync <= 2'b00;
@@ -89,23 +88,25 @@ module sequencer #(
             count <= '0;
         end else begin
             state <= state_next;
-            if (state == BOOST) count <= count + 1'b1;
+            if (state == BOOST || state == RUN) count <= count + 1'b1;
         end
     end
 
     // Register the analog requests
+    // Blocking stays on in every state but rest, so VBULK is the booster's alone and never
+    // follows BL or BR down under a heavy load.
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             BLOCK <= 1'b0;
             HOLD  <= 1'b0;
         end else begin
-            BLOCK <= (state_next != RUN);
+            BLOCK <= 1'b1;
             HOLD  <= (state_next == BOOST);
         end
     end
 
     assign main_run = (state != BOOST);
-    assign aux_run  = (state != RUN);
+    assign aux_run  = (state != RUN) || (count[COUNT_BITS-1 -: REFRESH_BITS] == '0);
 
     // Gate the main clock
     // The enable of the high phase changes only at a falling edge and that of
@@ -175,8 +176,7 @@ module sequencer_cosim (
     output logic AUXD,
     output logic AUXEN,
     output logic BLOCK,
-    output logic HOLD,
-    output logic REST
+    output logic HOLD
 );
 
     logic clk_level;
@@ -195,7 +195,7 @@ module sequencer_cosim (
         .EN    (en_level),
         .RSTB  (rstb_level),
         .PGOOD (pgood_level),
-        .MAIN, .MAINB, .AUX, .AUXB, .AUXD, .AUXEN, .BLOCK, .HOLD, .REST
+        .MAIN, .MAINB, .AUX, .AUXB, .AUXD, .AUXEN, .BLOCK, .HOLD
     );
 
 endmodule

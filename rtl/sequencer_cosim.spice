@@ -1,5 +1,5 @@
 * sequencer co-simulation view
-.subckt sequencer CLK EN RSTB PGOOD MAIN MAINB AUX AUXB AUXD AUXEN BLOCK HOLD REST VDD VSS
+.subckt sequencer CLK EN RSTB PGOOD MAIN MAINB AUX AUXB AUXD AUXEN BLOCK HOLD VDD VSS
 
 * input cells
 * buf_1 stands in for the input load and edge of the synthesised netlist
@@ -17,30 +17,41 @@ AIN [%vd(clk_cell VSS) %vd(en_cell VSS) %vd(rstb_cell VSS) %vd(pgood_cell VSS)]
 * logic in Icarus
 * The vector order is that of the sequencer_cosim ports, inputs first and then outputs.
 ALOGIC [clk_d en_d rstb_d pgood_d]
-+ [main_d mainb_d aux_d auxb_d auxd_d auxen_d block_d hold_d rest_d] sequencer_logic
++ [main_d mainb_d aux_d auxb_d auxd_d auxen_d block_d hold_d] sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=200p
 
 * output bridges
-AOUT [main_d mainb_d aux_d auxb_d auxd_d auxen_d block_d hold_d rest_d]
-+ [%vd(main_cell VSS) %vd(mainb_cell VSS) %vd(aux_cell VSS) %vd(auxb_cell VSS)
-+ %vd(auxd_cell VSS) %vd(auxen_cell VSS) %vd(block_cell VSS) %vd(hold_cell VSS)
-+ %vd(rest_cell VSS)] sequencer_dac
+AOUT [main_d mainb_d aux_d auxb_d auxd_d auxen_d block_d hold_d]
++ [%vd(main_q VSS) %vd(mainb_q VSS) %vd(aux_q VSS) %vd(auxb_q VSS)
++ %vd(auxd_q VSS) %vd(auxen_q VSS) %vd(block_q VSS) %vd(hold_q VSS)] sequencer_dac
 .model sequencer_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
+* last logic cells
+* The bridges drive a buf_1 apiece, which stands for the flop or gate that feeds each output buffer
+* in the routed netlist, so that the output buffers see a cell's edge and not the bridge's ideal one.
+XQ_MAIN main_q VSS VSS VDD VDD main_cell sky130_fd_sc_hd__buf_1
+XQ_MAINB mainb_q VSS VSS VDD VDD mainb_cell sky130_fd_sc_hd__buf_1
+XQ_AUX aux_q VSS VSS VDD VDD aux_cell sky130_fd_sc_hd__buf_1
+XQ_AUXB auxb_q VSS VSS VDD VDD auxb_cell sky130_fd_sc_hd__buf_1
+XQ_AUXD auxd_q VSS VSS VDD VDD auxd_cell sky130_fd_sc_hd__buf_1
+XQ_AUXEN auxen_q VSS VSS VDD VDD auxen_cell sky130_fd_sc_hd__buf_1
+XQ_BLOCK block_q VSS VSS VDD VDD block_cell sky130_fd_sc_hd__buf_1
+XQ_HOLD hold_q VSS VSS VDD VDD hold_cell sky130_fd_sc_hd__buf_1
+
 * estimated wire loads
+* 10 fF on each net into an output buffer, about 50 um of routing in a block of this size
 CW_CLK clk_cell VSS 2f
 CW_EN en_cell VSS 2f
 CW_RSTB rstb_cell VSS 2f
 CW_PGOOD pgood_cell VSS 2f
-CW_MAIN main_cell VSS 2f
-CW_MAINB mainb_cell VSS 2f
-CW_AUX aux_cell VSS 2f
-CW_AUXB auxb_cell VSS 2f
-CW_AUXD auxd_cell VSS 2f
-CW_AUXEN auxen_cell VSS 2f
-CW_BLOCK block_cell VSS 2f
-CW_HOLD hold_cell VSS 2f
-CW_REST rest_cell VSS 2f
+CW_MAIN main_cell VSS 10f
+CW_MAINB mainb_cell VSS 10f
+CW_AUX aux_cell VSS 10f
+CW_AUXB auxb_cell VSS 10f
+CW_AUXD auxd_cell VSS 10f
+CW_AUXEN auxen_cell VSS 10f
+CW_BLOCK block_cell VSS 10f
+CW_HOLD hold_cell VSS 10f
 
 * output cells
 * buf_2 matches the drive that the flow places on each output pin
@@ -52,6 +63,5 @@ XOUT_AUXD auxd_cell VSS VSS VDD VDD AUXD sky130_fd_sc_hd__buf_2
 XOUT_AUXEN auxen_cell VSS VSS VDD VDD AUXEN sky130_fd_sc_hd__buf_2
 XOUT_BLOCK block_cell VSS VSS VDD VDD BLOCK sky130_fd_sc_hd__buf_2
 XOUT_HOLD hold_cell VSS VSS VDD VDD HOLD sky130_fd_sc_hd__buf_2
-XOUT_REST rest_cell VSS VSS VDD VDD REST sky130_fd_sc_hd__buf_2
 
 .ends sequencer

@@ -5,7 +5,7 @@
 
 namespace eval junctions {}
 
-# Read "probeN = value" lines into a dict
+# Read "probeN = value" lines, with WINDOW_probeN and WINDOW_open_us, into a dict
 proc junctions::read_probes {path} {
     if {![file exists $path]} { error "no probe values in $path" }
     set handle [open $path]
@@ -13,7 +13,7 @@ proc junctions::read_probes {path} {
     foreach line [split [read $handle] "\n"] {
         set line [string trim $line]
         if {$line eq ""} continue
-        if {![regexp {^(probe\d+)\s*=\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)$} $line -> name value]} {
+        if {![regexp {^((?:[a-z]\w*_)?probe\d+|[a-z]\w*_open_us)\s*=\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)$} $line -> name value]} {
             close $handle
             error "$path: can't read the line '$line'"
         }
@@ -32,6 +32,13 @@ proc junctions::read_checks {path} {
     foreach line [split [read $handle] "\n"] {
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set fields [split $line "\t"]
+        if {[lindex $fields 0] eq "window"} {
+            if {[llength $fields] != 2 || ![regexp {^[a-z]\w*$} [lindex $fields 1]]} {
+                close $handle
+                error "$path: can't read the line '$line'"
+            }
+            continue
+        }
         lassign $fields name kind limit ids
         if {[llength $fields] != 4 || ![string is double -strict $limit] || $ids eq ""} {
             close $handle
@@ -42,6 +49,56 @@ proc junctions::read_checks {path} {
     close $handle
     if {![llength $checks]} { error "$path holds no checks" }
     return $checks
+}
+
+# Windows that the table declares, in their order
+proc junctions::read_windows {path} {
+    if {![file exists $path]} { error "no table of checks in $path" }
+    set handle [open $path]
+    set windows {}
+    foreach line [split [read $handle] "\n"] {
+        set fields [split $line "\t"]
+        if {[lindex $fields 0] eq "window" && [llength $fields] == 2} {
+            lappend windows [lindex $fields 1]
+        }
+    }
+    close $handle
+    return $windows
+}
+
+# Worst pFET forward voltage under one extra window: {peak name open_us}
+proc junctions::evaluate_window {checks values window} {
+    if {![dict exists $values ${window}_open_us]} { error "no open time of the $window window" }
+    set open [dict get $values ${window}_open_us]
+    if {$open <= 0} { error "the $window window never opens" }
+    set forward -1e9
+    set forward_name ""
+    foreach check $checks {
+        lassign $check name kind limit ids
+        if {$kind ne "pforward"} continue
+        foreach id $ids {
+            if {![dict exists $values ${window}_$id]} { error "no $window value for $id of $name" }
+            set value [dict get $values ${window}_$id]
+            if {$forward_name eq "" || $value > $forward} {
+                set forward $value
+                set forward_name $name
+            }
+        }
+    }
+    if {$forward_name eq ""} { error "no pFET junction among the checks" }
+    return [list $forward $forward_name $open]
+}
+
+# Window values in the probe file that the table does not declare
+proc junctions::stray_windows {values windows} {
+    set stray {}
+    foreach name [dict keys $values] {
+        if {[regexp {^([a-z]\w*)_(?:probe\d+|open_us)$} $name -> window]
+                && $window ni $windows && $window ni $stray} {
+            lappend stray $window
+        }
+    }
+    return $stray
 }
 
 # Worst pFET forward voltage and least rating margin
@@ -77,12 +134,29 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {
         lassign $argv table probes
-        lassign [junctions::evaluate [junctions::read_checks $table] [junctions::read_probes $probes]] \
-            forward forward_name margin margin_name
+        set checks [junctions::read_checks $table]
+        set windows [junctions::read_windows $table]
+        set values [junctions::read_probes $probes]
+        lassign [junctions::evaluate $checks $values] forward forward_name margin margin_name
+
+        # Evaluate every extra window before printing anything
+        set stray [junctions::stray_windows $values $windows]
+        if {[llength $stray]} { error "$probes holds the windows [join $stray {, }], which $table does not declare" }
+        set results {}
+        foreach window $windows {
+            lappend results $window [junctions::evaluate_window $checks $values $window]
+        }
+
         puts "worst forward junction: $forward_name"
         puts "least rating margin: $margin_name"
         puts [format "forward_v = %.4f" $forward]
         puts [format "rating_margin_v = %.4f" $margin]
+        foreach {window result} $results {
+            lassign $result peak name open
+            puts "worst $window forward junction: $name"
+            puts [format "%s window open for %.3f us" $window $open]
+            puts [format "%s_forward_v = %.4f" $window $peak]
+        }
     } message]} {
         puts stderr "junctions: $message"
         exit 1

@@ -53,4 +53,87 @@ test junctions-no-pfet {a table without a pFET junction fails} -body {
     junctions::evaluate [list {a:ds ds 1.98 probe0}] [dict create probe0 0.1]
 } -returnCodes error -match glob -result {no pFET junction*}
 
+# Windows beside the judged figures
+set script [file join [file dirname [file dirname [file normalize [info script]]]] scripts junctions.tcl]
+
+test junctions-windows-declared {the table's windows are read in their order} -body {
+    junctions::read_windows $cases/junctions_windows.tsv
+} -result {ramp run}
+
+test junctions-windows-known {a known table gives the worst junction under each window} -body {
+    set checks [junctions::read_checks $cases/junctions_windows.tsv]
+    set values [junctions::read_probes $cases/junctions_windows.txt]
+    lmap window {ramp run} {
+        lassign [junctions::evaluate_window $checks $values $window] peak name open
+        list $window [format %.3f $peak] $name [format %.2f $open]
+    }
+} -result {{ramp 0.340 xdut.xcore.xmr2:db 2.00} {run 0.130 xdut.xcore.xmr2:sb 1.25}}
+
+test junctions-windows-script {the script prints the judged figures as before and each window after them} -body {
+    exec tclsh $script $cases/junctions_windows.tsv $cases/junctions_windows.txt
+} -result {worst forward junction: xdut.xcore.xml2:db
+least rating margin: xdut.xcore.xml2:db (pforward)
+forward_v = 0.1200
+rating_margin_v = 0.1300
+worst ramp forward junction: xdut.xcore.xmr2:db
+ramp window open for 2.000 us
+ramp_forward_v = 0.3400
+worst run forward junction: xdut.xcore.xmr2:sb
+run window open for 1.250 us
+run_forward_v = 0.1300}
+
+test junctions-windows-judged-unchanged {window values leave forward_v and the margin as they were} -body {
+    set checks [junctions::read_checks $cases/junctions_windows.tsv]
+    set values [junctions::read_probes $cases/junctions_windows.txt]
+    set plain [dict filter $values key probe*]
+    expr {[junctions::evaluate $checks $values] eq [junctions::evaluate $checks $plain]}
+} -result 1
+
+test junctions-window-order-checks {the worst junction under a window wins in either order} -body {
+    set first [list {a:db pforward 0.25 probe0} {b:db pforward 0.25 probe1} {c:ds ds 1.98 probe2}]
+    set second [lreverse $first]
+    set values [dict create ramp_open_us 1.0 ramp_probe0 0.05 ramp_probe1 0.2 ramp_probe2 3.0]
+    list [lrange [junctions::evaluate_window $first $values ramp] 0 1] [lrange [junctions::evaluate_window $second $values ramp] 0 1]
+} -result {{0.2 b:db} {0.2 b:db}}
+
+test junctions-window-order-ids {the larger of a check's differences wins in either order} -body {
+    set values [dict create run_open_us 1.0 run_probe0 -0.4 run_probe1 0.07]
+    list [lindex [junctions::evaluate_window [list {a:sb pforward 0.25 {probe0 probe1}}] $values run] 0] \
+        [lindex [junctions::evaluate_window [list {a:sb pforward 0.25 {probe1 probe0}}] $values run] 0]
+} -result {0.07 0.07}
+
+test junctions-window-negative {a window where every junction is reverse-biased gives its negative peak} -body {
+    set values [dict create run_open_us 1.0 run_probe0 -0.4 run_probe1 -0.3]
+    lrange [junctions::evaluate_window [list {a:db pforward 0.25 probe0} {b:db pforward 0.25 probe1}] $values run] 0 1
+} -result {-0.3 b:db}
+
+test junctions-window-missing-value {a pFET check without its window value fails} -body {
+    set checks [junctions::read_checks $cases/junctions_windows.tsv]
+    junctions::evaluate_window $checks [junctions::read_probes $cases/junctions_windows_missing.txt] run
+} -returnCodes error -result {no run value for probe6 of xdut.xcore.xmr2:sb}
+
+test junctions-window-missing-script {the script fails and prints no figure when a window value is missing} -body {
+    list [catch {exec tclsh $script $cases/junctions_windows.tsv $cases/junctions_windows_missing.txt} output] $output
+} -result {1 {junctions: no run value for probe6 of xdut.xcore.xmr2:sb}}
+
+test junctions-window-garbled {a garbled window line fails} -body {
+    junctions::read_probes $cases/junctions_windows_garbled.txt
+} -returnCodes error -match glob -result {*can't read the line 'ramp_probe5 = 0.34 V'}
+
+test junctions-window-garbled-table {a garbled window line in the table fails} -body {
+    junctions::read_checks $cases/junctions_window_table_garbled.tsv
+} -returnCodes error -match glob -result {*can't read the line 'window*}
+
+test junctions-window-no-open-time {a window without its open time fails} -body {
+    junctions::evaluate_window [list {a:db pforward 0.25 probe0}] [dict create ramp_probe0 0.1] ramp
+} -returnCodes error -result {no open time of the ramp window}
+
+test junctions-window-empty {a window that never opens fails} -body {
+    junctions::evaluate_window [list {a:db pforward 0.25 probe0}] [dict create ramp_open_us 0 ramp_probe0 -99.9] ramp
+} -returnCodes error -result {the ramp window never opens}
+
+test junctions-window-stray {window values that the table does not declare are found} -body {
+    junctions::stray_windows [dict create probe0 0.1 ramp_probe0 0.1 ramp_open_us 1 load_probe0 0.2] {ramp run}
+} -result {load}
+
 cleanupTests

@@ -55,5 +55,52 @@ test probes-unknown-device {a kit device without a rating fails} -body {
     probes::device_class sky130_fd_pr__nfet_20v0
 } -returnCodes error -match glob -result {no rating*}
 
+# Extra windows
+test probes-windows-sequence {the sequence deck defines the ramp and run windows} -body {
+    probes::windows [probes::read_lines $root/benches/sequence.sp]
+} -result {ramp run}
+
+test probes-windows-lines {only the pFET forward differences get a peak under each window} -body {
+    probes::write $cases/probes_windows.sp $scratch/windows
+    set handle [open $scratch/windows.measure.spice]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^let (ramp|run)_(probe\d+|open_us) = (.*)$} $line -> window name expression]} {
+            lappend lines [list $window $expression]
+        }
+    }
+    close $handle
+    set lines
+} -result {{ramp 1e6*vecmax(integ(ramp_window))} {ramp vecmax(v(d)-v(w)-100*(1-ramp_window))} {ramp vecmax(v(s)-v(w)-100*(1-ramp_window))} {run 1e6*vecmax(integ(run_window))} {run vecmax(v(d)-v(w)-100*(1-run_window))} {run vecmax(v(s)-v(w)-100*(1-run_window))}} -output {*} -match glob
+
+test probes-windows-table {the table declares the deck's windows ahead of the checks} -body {
+    probes::write $cases/probes_windows.sp $scratch/windows
+    set handle [open $scratch/windows.tsv]
+    set lines [lrange [split [read $handle] "\n"] 1 2]
+    close $handle
+    set lines
+} -result [list "window\tramp" "window\trun"] -output {*} -match glob
+
+# Run the case's known signals through ngspice and the junction script
+# The peaks sit at 0.3, 0.4, 0.7 and 0.9 V on both sides of each window edge, and one drain dips
+# 0.8 V below its well, so a factor of 2, a swapped window edge or a swapped sign gives another answer.
+test probes-windows-signals {known signals give their peak under each window} -body {
+    probes::write $cases/probes_windows.sp $scratch/windows
+    file copy -force $cases/probes_windows_signals.sp $scratch/signals.sp
+    set here [pwd]
+    cd $scratch
+    set status [catch {exec ngspice -b signals.sp 2>@1} log]
+    cd $here
+    if {$status} { error "ngspice failed: [lindex [split $log \n] end]" }
+    set output [exec tclsh $root/scripts/junctions.tcl $scratch/windows.tsv $scratch/probes.txt]
+    set figures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} { lappend figures $name [format %.3f $value] }
+        if {[regexp {^worst (?:(\S+) )?forward junction: (\S+)$} $line -> window name]} { lappend figures [string trim "$window junction"] $name }
+        if {[regexp {^(\S+) window open for (\S+) us$} $line -> window open]} { lappend figures "$window open" [format %.2f $open] }
+    }
+    set figures
+} -result {junction xdut.xm1:sb forward_v 0.900 rating_margin_v -0.650 {ramp junction} xdut.xm1:sb {ramp open} 1.00 ramp_forward_v 0.400 {run junction} xdut.xm1:db {run open} 1.50 run_forward_v 0.150} -output {*} -match glob
+
 removeDirectory probes_scratch
 cleanupTests

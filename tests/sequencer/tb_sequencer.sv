@@ -12,7 +12,7 @@ module tb_sequencer;
     logic RSTB;
     logic PGOOD;
     logic clock_running = 1'b1;
-    wire  MAIN, MAINB, AUX, AUXB, AUXD, AUXEN, BLOCK, HOLD, REST;
+    wire  MAIN, MAINB, AUX, AUXB, AUXD, AUXEN, BLOCK, HOLD;
 
     int seed = 1;
     int passed = 0;
@@ -121,7 +121,6 @@ module tb_sequencer;
         check($sformatf("%s: every output low, not %b", label,
                         {MAIN, MAINB, AUX, AUXB, AUXD, AUXEN, BLOCK, HOLD}),
               {MAIN, MAINB, AUX, AUXB, AUXD, AUXEN, BLOCK, HOLD} === 8'b0);
-        check({label, ": REST high"}, REST === 1'b1);
     endtask
 
     // Count output edges over a window
@@ -146,7 +145,6 @@ module tb_sequencer;
         #0.1;
         check({label, ": boost within three clock cycles"}, $realtime - start <= 6 * HALF + 1);
         check({label, ": BLOCK with HOLD"}, BLOCK === 1'b1);
-        check({label, ": REST low in boost"}, REST === 1'b0);
         check({label, ": aux clocks start with boost"}, AUX === 1'b1 && AUXEN === 1'b1);
 
         wait (HOLD === 1'b0);
@@ -194,11 +192,10 @@ module tb_sequencer;
         $display("power good");
         PGOOD = 1'b1;
         #(8 * HALF + 1);
-        check("run releases BLOCK", BLOCK === 1'b0 && HOLD === 1'b0);
-        #(4 * HALF);
-        check("run stops AUXEN", AUXEN === 1'b0);
-        activity(20 * HALF, main_edges, aux_edges);
-        check("run keeps only the main clock", main_edges >= 19 && aux_edges == 0);
+        check("run keeps BLOCK", BLOCK === 1'b1 && HOLD === 1'b0);
+        activity(64 * HALF, main_edges, aux_edges);
+        check($sformatf("run refreshes VBULK with 2 of 16 aux periods, %0d aux edges", aux_edges),
+              main_edges >= 63 && aux_edges == 6);
 
         $display("overload");
         PGOOD = 1'b0;
@@ -210,8 +207,9 @@ module tb_sequencer;
         $display("power good again");
         PGOOD = 1'b1;
         #(12 * HALF + 1);
-        activity(20 * HALF, main_edges, aux_edges);
-        check("back to run", BLOCK === 1'b0 && AUXEN === 1'b0 && main_edges >= 19 && aux_edges == 0);
+        activity(64 * HALF, main_edges, aux_edges);
+        check($sformatf("back to run, %0d aux edges", aux_edges),
+              BLOCK === 1'b1 && main_edges >= 63 && aux_edges == 6);
 
         $display("RSTB low for 300 ns in run");
         #7 RSTB = 1'b0;
@@ -221,7 +219,7 @@ module tb_sequencer;
         RSTB = 1'b1;
         check_wake("wake after RSTB");
         #(8 * HALF);
-        check("run again with PGOOD high", BLOCK === 1'b0 && AUXEN === 1'b0);
+        check("run again with PGOOD high", BLOCK === 1'b1 && HOLD === 1'b0);
 
         $display("clock stopped high in run");
         wait (CLK === 1'b1);
