@@ -8,6 +8,8 @@ CONFIG := signoff/boapump.toml
 all: build
 
 include mk/sequencer.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 build: build/rtl/sequencer.vvp
 

@@ -57,9 +57,11 @@ let probe_window = v(vdd) ge 0.9*vdd_level
 let ramp_window = (time le 1u) | ((time ge 16u) & (time le 17u))
 * The run window takes the stretches at 200 uA with EN high and the clock running, and counts a
 * sample only once VOUT is within 2 % of its final value, the wake figure's settling band. A slow
-* wake at ss then shortens the window instead of letting the ramp state into it.
+* wake at ss then shortens the window instead of letting the ramp state into it. The last stretch,
+* from 19 us, always opens, because the final value is measured there.
 let at_load = ((time ge 2u) & (time le 4.5u)) | ((time ge 6.01u) & (time le 7u))
 let at_load = at_load | ((time ge 9u) & (time le 11u)) | ((time ge 12u) & (time le 14.3u))
+let at_load = at_load | (time ge 19u)
 let run_window = at_load & (v(cathode) ge 0.98*vout_final)
 .include sequence_probes.measure.spice
 .endc

@@ -2,12 +2,15 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Every figure here is
-from a schematic simulation made while designing, not from the CI run. Entries under Benches and
-Pump core come from the sequence and pump benches at tt (the supply collapse entry at ss). Those
-under Bulk booster come from its block bench (benches/blocks/booster.sp, with scratch copies of
-the diode models where said) and, for the last entry, the sequence bench at tt. The power-good
-entries come from the detector bench, and the sequencer entries from a co-simulation walk deck
-and the Icarus testbench.
+from a simulation made while designing with ``signoff sim``, one bench at one corner, not from the
+CI run. The entries of the first whole circuit are on the schematic: those under Benches and
+Pump core come from the sequence and pump benches at tt (the supply collapse entry at ss), those
+under First bulk booster from its block bench and the sequence bench at tt, the power-good
+entries from the detector bench, and the sequencer entries from a co-simulation walk deck and the
+Icarus testbench. Entries marked "repair" belong to the review of the first whole circuit (cases
+L1 to L8 and M1 to M5 of doc/design_review.rst). Their figures name their runs, which used the
+schematic for every block but the core, and the extracted core from the entry "Core drawn"
+on.
 
 Benches
 -------
@@ -60,8 +63,47 @@ CD driver kicked below VSS
   PHD went 0.82 V below VSS and the driver saw 2.6 V across. The CD stage now matches the CA
   stage (4/12 um).
 
-Bulk booster
-------------
+Rest tie pulled VBULK below a stranded BL (repair, L1)
+  After the clock pause the rest tie, gated by VOUT, pulled VBULK down to VOUT plus a threshold
+  while BL stayed at 2.45 V on CL, 0.36 V forward. The pFET tie and its REST shifter are gone,
+  and a 40 um native follower only lifts VBULK toward VDD. In the same run (sequence bench at tt)
+  VBULK stayed at 2.71 V over a BL of 2.61 V through the pause.
+
+Middle node kicked above VBULK (repair, M2)
+  With VBULK blocked, the opposite node's rising edge coupled through the gate overlap of ML3
+  into BLX, whose own capacitance is about 15 fF, and lifted it 0.26 V above VBULK, 0.39 V at a
+  restart. Each middle node now carries 100 fF of MIM to VBULK (0.16 V at tt in the next run).
+
+Stranded BL slammed into VDD (repair, M3)
+  The first main edge after a restart lifted BR and turned ML1 hard on while BL still sat at
+  2.6 V from the pause, which pulled PHL 0.14 V below VSS. Natives gated by HOLDH return BL and
+  BR to VDD during the boost.
+
+Shifter outputs floating in rest (repair, M4)
+  With VBULK held a native threshold below VDD in rest, the native floors of BSC and HOLDH were in
+  subthreshold, and HOLDH drifted above VBULK. On the extracted core the pump bench at tt, 1.62 V
+  and -20 C stopped at 0.71 us with a time step too small. It ran once the coupling capacitor
+  from VDD to HOLDH was removed in a scratch copy, and equally with a defined pull on HOLDH. The
+  shifter outputs now swing from 0 to VBULK through a thick-oxide pull-down to VSS, and the run
+  passes on the extracted core.
+
+Shifter input stages kicked beyond the rails (repair, L6)
+  On the extracted core the BLOCK wire couples 9 fF into BSBI, and the minimum input inverter let
+  BLOCK's edge and the flipping latch drive BSBI and HSHI 0.27 V below VSS at ss and 0.19 V
+  beyond the rails at ff. The input stages are 1/2 um, which left 0.10 V at ff, and each output
+  now carries 20 fF of MIM.
+
+Core drawn
+  The core is drawn by layout/pump_core.tcl and signed off in signoff/boapump_core.toml. The
+  estimated wire loads of ip/pump_core.spice failed LVS, being ideal elements that can't be
+  drawn, and are removed now that the whole circuit runs on the extracted core.
+
+First bulk booster
+------------------
+
+The first booster, with its nFETs in a deep n-well and a switched p-well under MT, met the
+failures below. The second booster, in the next section, replaced it, so its p-well, junction
+diode, bleed resistor and body-select switches are gone.
 
 Simulator stalls on the p-well junction
   With the kit's pw2dn diode (series resistance of a few picohms) or the pw2nd diode at full
@@ -96,6 +138,52 @@ Delay node kicked below VSS
   The 0.42/4 um pull-up that delays SLOW coupled AUXD's falling edge into it and drove it
   0.54 V below VSS. The pull-up is now 0.42/1 um into 20 fF of MIM capacitance.
 
+Second bulk booster
+-------------------
+
+These come from the block bench (benches/blocks/booster.sp through benches/blocks.toml) at tt, ss
+and ff, and from the sequence bench at ss.
+
+P-well above VBULK (repair, L2)
+  MBF tied MT's p-well to BN, which reaches 3.4 V while VBULK is still near VDD, so the p-well
+  sat 0.46 V (tt) and 0.39 V (ff) above its deep n-well. The booster's switches are now natives
+  in the grounded substrate, so no p-well exists that could rise. The worst n+ node stays 0.68 V
+  reverse at every corner.
+
+BND precharge costs BN swing (repair, L3)
+  Copying BN into a 0.5 pF CD each cycle held VBULK 0.30 V (tt), 0.27 V (ss) and 0.35 V (ff) short
+  of 2VDD after ten cycles. CD is now 3 x 3 um and MT a 6/0.9 native. The shortfall is 0.089 V
+  (tt), 0.074 V (ss) and 0.109 V (ff). The rest is the ten-cycle residue and BN's parasitics.
+
+MP returned BN's charge as BN rose
+  With BNB boosted until AUXB fell, MP conducted about 80 fC back to VDD on each rise of AUX at
+  ff, about 15 mV of VBULK. The boost now ends with an RC-delayed copy of AUX, 11 to 17 ns after
+  AUX falls.
+
+PHD kicked below VSS (repair, L5)
+  BND followed BN down through MS at the fall of AUX while PHD was held low, which drove PHD to
+  -0.26 V (tt) and -0.29 V (ff). AUXD now lasts until AUX falls, and MV pulls BND down while PHD
+  is still high. PHD's low is now -0.015 V, the driver's own edge.
+
+PHA kicked above VDD (repair, L5)
+  MS was still on when PHD rose, so CD's kick leaked into BN and lifted PHA to 2.195 V at ff. MS
+  now turns off 7 to 14 ns after AUX rises, well before AUXD, and PHA's peak is the driver's own
+  1.998 V at ff.
+
+Booster logic beyond the rails
+  The 1.8 V gates driving CX and CB were kicked by the boosted nodes, giving margins of -0.06 to
+  -0.13 V at ff, and stacked thick pFETs floated up to 2.28 V. The logic is thick oxide with
+  clock-fed pull-ups, and two 18 fF loads stop the sequencer's edges from kicking AUXENB
+  (0.236 V) and AUXBB.
+
+PHASE above VDD at a cold start
+  X followed BN's first rise through a fast MGX and pushed PHASE to 2.35 V at ff. MGX is now
+  0.42/2.
+
+False overshoot from the trapezoidal rule
+  At a 0.1 ns step at ff the plates appeared to overshoot by up to 0.1 V. A 20 ps step and Gear's
+  method both remove it, and the block bench uses Gear.
+
 Power-good detector
 -------------------
 
@@ -115,6 +203,19 @@ Rising trip late on the bench ramp
   The comparator output slewed about 0.7 V through up to 200 fF before the next stage switched,
   so the trip came 20 to 35 mV late on the 60 mV/us ramp. A smaller gain stage and the change
   above brought the error to +14 mV. With a slow ramp the trip is at 2.602 V.
+
+Supervisor
+----------
+
+RSTB kicked below VSS (repair, L5)
+  The 0.42/1 um output stage could not hold RSTB against its own gate overlap when the NAND's fast
+  edge arrived, and RSTB went 0.18 V below VSS when the clock resumed (sequence bench at tt). The
+  output stage is a 1/2 um short-channel inverter.
+
+Long-channel stages after fast edges (repair, L5)
+  The long-channel inverters on CLK and on the two timers let their own gate overlap kick CLKB,
+  OKH and OKL 0.10 to 0.15 V beyond the rails at ff (supervisor block bench). Every stage after a
+  fast edge is now a short-channel inverter, and only the one on the slow delay node stays long.
 
 Sequencer
 ---------
@@ -137,3 +238,64 @@ Deck ran twice
 Icarus reduction of a concatenation
   ``$isunknown`` on a concatenation of nets returned 1 with every bit at 0 in Icarus 13. The
   testbench tests ``^{...} === 1'bx`` instead.
+
+VBULK followed BL and BR down under load (repair, M1)
+  In run the bulk switches tied VBULK to BL and BR, so at 1 mA VBULK fell with their peaks to
+  2.99 V at ff before PGOOD fell, and once blocked BL spiked 0.36 V above it (sequence bench at
+  ff). The sequencer now keeps BLOCK high in every state but rest and runs the booster for two of
+  every 16 aux periods in run. The same run then gave 0.235 V, before the booster was repaired.
+
+Bridge edges straight into the output buffers (repair, L6)
+  Each output bridge drove its kit buffer with a 100 ps ideal edge into 2 fF, and the buffers
+  overshot to 2.058 V at ff. Each bridge now drives a buf_1 that stands for the routed netlist's
+  driving cell, into 10 fF of wire, and the input buffers carry their routed fanout.
+
+Shim time reversal with a loaded clock buffer
+  With 40 fF on the output of the CLK input buffer, the Icarus shim reported time reversals at the
+  first sequencer edges at ss and the runs were void. With 10 fF, the load of the clock tree's
+  root buffer, the runs are clean.
+
+Attempts on the forward voltage and rating rows
+-----------------------------------------------
+
+Each attempt is a whole-circuit sequence bench run. forward_v is the peak pFET forward voltage
+while VDD is within 90 % of its level, rating_margin_v the least margin of any terminal pair.
+The first two attempts are those of the first whole circuit, in the sections above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 18 18 18
+
+   * - attempt
+     - change
+     - tt
+     - ss
+     - ff
+   * - 3
+     - rest tie that only lifts VBULK (run seq_l1, schematic)
+     - 0.388 V, -0.481 V
+     - not run
+     - not run
+   * - 4
+     - 100 fF on the middle nodes, BL and BR returned to VDD in boost, supervisor and
+       co-simulation output stages (run seq2, schematic)
+     - 0.212 V, -0.474 V
+     - not run
+     - 0.360 V, -0.414 V
+   * - 5
+     - blocking kept on in run with the booster refreshing VBULK, first booster (run seq3,
+       schematic)
+     - not run
+     - not run
+     - 0.235 V, -0.413 V
+   * - 6
+     - second booster, extracted core (run seq6)
+     - not run
+     - 0.229 V, -0.022 V
+     - 0.174 V, -0.187 V
+   * - 7
+     - shifter outputs from 0 to VBULK, 1/2 um shifter input stages, input buffers with their
+       routed load (run seq8, extracted core)
+     - 0.161 V, 0.055 V
+     - 0.229 V, 0.021 V
+     - 0.174 V, -0.100 V

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. Each finding below is a concrete failing case, worked by hand from the kit's model
 parameters. The plan was fixed and no limit was eased. A second review of the plan added the
-cases D1 and D2. The last column names the run or test that now covers each case, or says why
+cases D1 and D2. The first whole circuit was then reviewed from its netlists and the waveforms of
+its sequence bench, which added the cases L1 to L8. The cases M1 to M5 were found while L1 to L8
+were repaired, and M5 records where the design now departs from the specification's description
+of the booster. The last column names the run or test that now covers each case, or says why
 none does yet.
 
 .. list-table::
@@ -92,6 +95,115 @@ none does yet.
      - serious
      - Cite a documented transient limit for the 1.8 V devices, or move the analog blocks to
        5 V devices and redo the budgets.
-     - still open. The sequence bench at ff in the CI run of commit 0713f0a (schematic) shows
-       the 1.8 V aux drivers of CA and CD at 2.1 to 2.3 V, kicked by the booster, and no documented transient limit has been found yet.
-       The ratings row stands in signoff/pending with its figure.
+     - decided under L6. No documented transient limit was found, so the 1.8 V class is rated at
+       1.98 V on the peak. The booster's kicks are removed (L5); what remains at ff is recorded
+       under L6.
+   * - L1
+     - After a clock pause or a disable, BR fell to VDD and ML2 joined BL to VOUT, so BL was left
+       at 2.45 V while the rest tie (gate VOUT) pulled VBULK down to 2.09 V: 0.36 V forward.
+     - serious
+     - The pFET rest tie and its REST shifter are removed. A native follower from VDD only lifts
+       VBULK, so in rest VBULK falls only with the highest diffusion of its well, and no p+ on
+       VDD sits in the VBULK well. Natives on HOLDH return BL and BR to VDD during each boost.
+     - sequence bench, clock pause at 7 to 9 us and disable at 11 to 12 us (forward_voltage row
+       at every corner).
+   * - L2
+     - MBF tied MT's p-well to BN, which rose to 3.4 V at each boost start while VBULK was still
+       near VDD, so the p-well sat 0.41 to 0.73 V above its deep n-well.
+     - serious
+     - The booster's nFETs are natives in the grounded substrate, so no p-well exists that could
+       rise (see M5). A native's threshold with BN near 2VDD is 0.63 V at ss.
+     - ratings row at every corner, and the substrate rows of the booster block bench in
+       benches/blocks.toml, run at the crossings (doc/crossings.rst).
+   * - L3
+     - Precharging BND from BN shared BN's charge with the 0.5 pF of CD, so VBULK reached only
+       1.85 VDD and BL and BR peaked 0.16 to 0.24 V above it in ramp and overload.
+     - serious
+     - CD is 3 x 3 um and MT a 6/0.9 native, the BND precharge ends before AUXD, and MP's refill
+       ends before BN rises again. The aim of 50 mV at ss is missed: 74 mV after ten aux cycles on
+       the block bench, 95 mV at the first main edge of the sequence bench, against the ten-cycle
+       residue of about 41 mV and BN's own parasitics.
+     - sequence.vbulk_main_v printed at every corner, the booster_shortfall row of the block
+       configuration, and the forward_voltage row.
+   * - L4
+     - In run VBULK followed BL and BR through ML3 and ML4, and each rising node spiked 0.12 to
+       0.15 V above it for about 0.5 ns.
+     - moderate, stretch
+     - Blocking stays on in every state but rest, and the booster refreshes VBULK for two of every
+       16 aux periods in run (M1). The run figure is now set by the booster's PHASE node, not by
+       BL or BR, and still misses the 0.10 V stretch. The refresh costs about 7 uA of idle
+       current at tt.
+     - sequence.run_forward_v printed at every corner, the forward_voltage_stretch row, the idle
+       and efficiency rows.
+   * - L5
+     - When MS and MD moved BND and BN, the CD and CA drivers' last stages were kicked to 2.28 V
+       and 2.12 V at ff, the main drivers to 2.10 V and the supervisor's output to 2.11 V.
+     - serious
+     - BND now moves only while its plate driver holds it: MV pulls BND down while PHD is still
+       high, and PHA and PHD fall together. The main drivers' kick came from a BL stranded by a
+       clock pause (M3). The supervisor's output stage and the stages after its fast edges are
+       short-channel.
+     - ratings row at every corner, and the drivers rating row of the booster block bench.
+   * - L6
+     - The 1.8 V class is rated at the 1.98 V top of the supply on the peak, and the kit buffers at
+       the sequencer's outputs overshot to 2.058 V at ff, driven by 100 ps bridge edges.
+     - serious, decided
+     - The rating stays at 1.98 V on the peak. Each bridge now drives a buf_1 that stands for the
+       routed netlist's driving cell, into 10 fF of wire, and the input buffers carry their
+       routed fanout. The level shifters' input stages are 1/2 um with 20 fF each. What still
+       exceeds 1.98 V at ff are the inverters' own edges, kit cells and drivers alike, by 10 to
+       50 mV.
+     - ratings row at ff, open in signoff/pending with its best figure and the attempts recorded
+       in doc/design_notes.rst.
+   * - L7
+     - The sequencer's flops and gates run in Icarus and draw no supply current, so the efficiency
+       and idle figures count only its input and output cells.
+     - moderate
+     - The omission is stated beside those figures. The estimate from the routed sequencer's power
+       report waits for the flow, which is not built yet.
+     - not yet. The flow stands in signoff/pending.
+   * - L8
+     - During both supply ramps VDD led VBULK by up to 0.34 V, forward-biasing the p+ of the rest
+       tie on VDD in the VBULK well, while the forward-voltage row judged only above 90 % of VDD.
+     - moderate
+     - The rest tie holds no p+ on VDD any more, so the lag biases no junction of its own. The
+       sequence bench prints ramp_forward_v over the whole of both up-ramps. The figure is still
+       set by nodes that the supply collapse leaves charged (the booster's AUXENB at ss) and by
+       VOUT, which the illuminated photodiode holds about 0.45 V above an unpowered VBULK.
+     - sequence.ramp_forward_v printed at every corner, the ramp_forward_voltage row of
+       signoff/boapump.toml, open in signoff/pending.
+   * - M1
+     - At 1 mA in run, VBULK followed BL and BR down through ML3 and ML4 before the overload was
+       detected. At ff VBULK fell to 2.99 V, and once blocked, BL spiked 0.36 V above it.
+     - serious
+     - Blocking stays on in every state but rest, and the booster refreshes VBULK in run.
+     - sequence bench, load step at 4.5 to 6 us (forward_voltage row at every corner).
+   * - M2
+     - While blocked, the opposite node's rising edge kicked the middle node BLX 0.26 V above
+       VBULK through the gate overlap of ML3.
+     - serious
+     - BLX and BRX each carry 100 fF of MIM to VBULK.
+     - forward_voltage row at every corner.
+   * - M3
+     - A BL left at 2.6 V by a clock pause was pulled into VDD through ML1 at the first main edge
+       after the next boost, which drove PHL 0.14 V below VSS.
+     - moderate
+     - Natives on HOLDH return BL and BR to VDD during each boost (L1).
+     - ratings row at every corner.
+   * - M4
+     - With the shifter outputs floored at VDD by natives, BSC and HOLDH floated in rest while the
+       native rest tie held VBULK below VDD, HOLDH drifted above VBULK, and the extracted core
+       stopped ngspice at tt, 1.62 V and -20 C with a time step too small.
+     - moderate
+     - The shifter outputs swing from 0 to VBULK with a thick-oxide pull-down to VSS, and the hold
+       switch and the BL and BR return are firmly off outside boost.
+     - pump bench at 1.62 V and -20 C at every corner (vout row), on the extracted core.
+   * - M5
+     - The specification places the booster's nFETs in deep n-well. Every p-well in a deep n-well
+       on VBULK must stay below VBULK and below each n+ node in it, which the p-well of a switch
+       whose two sides cross each other cannot do without a dead band (L2).
+     - decided
+     - The booster uses nfet_05v0_nvt natives in the grounded substrate for MT and its switches,
+       and g5v0d10v5 devices for its logic and MOS capacitors. No deep n-well is drawn. This is a
+       departure from the specification's description of the booster, not from any limit.
+     - ratings row and the booster block bench's substrate rows at every corner and crossing.

@@ -28,7 +28,7 @@ xboost BN BND VBULK AUXF AUXBF AUXDF AUXEN VDD VSS bulk_booster
 xcl BL PHL sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcr BR PHR sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xca BN PHA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcd BND PHD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcd BND PHD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * reservoirs
 xcout VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=5
@@ -38,7 +38,7 @@ xcbulk VBULK VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 cpl PHL VSS 0.4p
 cpr PHR VSS 0.4p
 cpa PHA VSS 0.1p
-cpd PHD VSS 0.01p
+cpd PHD VSS 0.4f
 * estimated n-well capacitance of the pFETs on VBULK
 cwell VBULK VSS 1.5p
 * estimated top-level routing

@@ -43,33 +43,41 @@ xmrr VDD HOLDH BR VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8
 * 40 um: VBULK trails a 1.8 V/us supply ramp by under 0.4 V, with the 21 uA that CBULK and the well draw
 xmt VDD VDD VBULK VSS sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 nf=4 ad=5.8 as=8.7 pd=24.6 ps=31.2
 
-* blocking shifter, BSC from VDD to VBULK
-* OUT swings VDD..VBULK and follows IN; OUTB swings 0..VBULK, inverted.
-xsbin BSBI BLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsbip BSBI BLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* blocking shifter, BSC from 0 to VBULK
+* BSC follows BLOCK and BSCB is its complement, both swinging 0..VBULK.
+* 1/2 um input stage: a minimum stage let the edge of BLOCK, coupled through its own wire, and the
+* flipping latch kick BSBI 0.27 V below VSS
+xsbin BSBI BLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbip BSBI BLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 fF on BSBI: the drawn BLOCK wire couples 9 fF into it, and the stage alone still let it swing
+* 0.1 V beyond the rails at ff
+xsbc3 BSBI VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * pull-downs see VBULK, so thick oxide; 2 um beats the 1 um latch at ss
 xsbn1 BSCB BLOCK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xsbn2 BSBL BSBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * weak cross-coupled latch
 xsbp1 BSCB BSBL VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
 xsbp2 BSBL BSCB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
-* output stage floored at VDD by a native pull-down
+* output stage
+* The pull-down goes to VSS. A native floor at VDD left BSC and HOLDH floating in rest while VBULK
+* sat below VDD, and HOLDH drifted above VBULK.
 xsbp3 BSC BSCB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xsbn3 BSC BSCB VDD VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xsbn3 BSC BSCB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * latch nodes loaded to 20 fF each, because the full VBULK swing of one node kicked the other
 * 0.46 V below VSS through the latch pFET's gate capacitance
 xsbc1 BSCB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xsbc2 BSBL VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
-* hold shifter, HOLDH from VDD to VBULK, the same circuit
-xshin HSHI HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xship HSHI HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold shifter, HOLDH from 0 to VBULK, the same circuit
+xshin HSHI HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xship HSHI HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshc3 HSHI VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=2
 xshn1 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xshn2 HSHL HSHI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xshp1 HOLDB HSHL VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
 xshp2 HSHL HOLDB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
 xshp3 HOLDH HOLDB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xshn3 HOLDH HOLDB VDD VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xshn3 HOLDH HOLDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshc1 HOLDB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xshc2 HSHL VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
@@ -100,13 +108,4 @@ xdd1p DD AUXDF VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 xdd2n PHD DD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdd2p PHD DD VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* estimated wire loads
-cwbl BL VSS 60f
-cwbr BR VSS 60f
-cwbsc BSC VSS 10f
-cwhold HOLDH VSS 10f
-cwout VOUT VSS 40f
-cwbulk VBULK VSS 40f
-cwphl PHL VSS 30f
-cwphr PHR VSS 30f
 .ends pump_core

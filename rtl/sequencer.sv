@@ -149,9 +149,11 @@ module sequencer #(
     end
 
     // Decode the aux phases
+    // AUX spans the first three quarters of each aux period, AUXD the second and third, and AUXB the
+    // last two, so that AUXB rises while AUXD still holds CD's plate high.
     assign AUX   = aux_first_half | aux_shifted_first;
-    assign AUXD  = aux_first_half & aux_shifted_first;
-    assign AUXB  = aux_second_half & aux_shifted_second;
+    assign AUXD  = aux_shifted_first;
+    assign AUXB  = aux_second_half;
 
     // AUXEN spans each burst, from the first AUX edge to half a cycle after the last AUXB
     assign AUXEN = aux_first_half | aux_second_half | aux_shifted_first | aux_shifted_second;

@@ -39,11 +39,12 @@ XQ_BLOCK block_q VSS VSS VDD VDD block_cell sky130_fd_sc_hd__buf_1
 XQ_HOLD hold_q VSS VSS VDD VDD hold_cell sky130_fd_sc_hd__buf_1
 
 * estimated wire loads
-* 10 fF on each net into an output buffer, about 50 um of routing in a block of this size
-CW_CLK clk_cell VSS 2f
-CW_EN en_cell VSS 2f
-CW_RSTB rstb_cell VSS 2f
-CW_PGOOD pgood_cell VSS 2f
+* The input buffers drive the routed fanout: CLK the root buffer of the clock tree, EN, RSTB and
+* PGOOD one or two pins each. Each net into an output buffer carries about 50 um of routing.
+CW_CLK clk_cell VSS 10f
+CW_EN en_cell VSS 10f
+CW_RSTB rstb_cell VSS 10f
+CW_PGOOD pgood_cell VSS 10f
 CW_MAIN main_cell VSS 10f
 CW_MAINB mainb_cell VSS 10f
 CW_AUX aux_cell VSS 10f

@@ -217,17 +217,10 @@ proc crossings::paragraph {text} {
 # Write the record
 proc crossings::record {config results corners blocks date target} {
     set tables [read_config $config]
-    set views {}
-    dict for {bench runs} $results {
-        dict for {corner run} $runs {
-            set view [dict get $run view]
-            if {$view ne "" && $view ni $views} { lappend views $view }
-        }
-    }
-    set netlist "the netlists that each run names below"
-    if {[llength $views] && [llength [lsearch -all -inline -not -glob $views "Schematic of *"]] == 0} {
-        set netlist "the schematic of every block"
-    }
+
+    # Name the views, since a drawn block that a run does not list as a schematic ran extracted
+    set netlist "the netlists that each run names below, where a listed cell ran from its schematic and\
+        the drawn core from its extracted layout"
 
     set text [heading "Corner crossings" =]
     append text "\n[paragraph "This record was written by ``$target`` on $date, on $netlist. It ran each

@@ -61,7 +61,7 @@ module tb_sequencer;
                              {MAIN, MAINB, AUX, AUXB, AUXD, AUXEN, BLOCK, HOLD});
                 unknown_samples++;
             end
-            if (!scrambled && ((MAIN && MAINB) || (AUX && AUXB) || (AUXD && !AUX) || ((AUX || AUXB) && !AUXEN)))
+            if (!scrambled && ((MAIN && MAINB) || (AUX && AUXB && !AUXD) || (AUXD && !AUX) || ((AUX || AUXB) && !AUXEN)))
                 overlap_samples++;
         end
         #0.5;
@@ -87,8 +87,8 @@ module tb_sequencer;
     always @(negedge MAIN)  if (watching) pulse_end("MAIN", main_start, HALF);
     always @(negedge MAINB) if (watching) pulse_end("MAINB", mainb_start, HALF);
     always @(negedge AUX)   if (watching) pulse_end("AUX", aux_start, 3 * HALF);
-    always @(negedge AUXB)  if (watching) pulse_end("AUXB", auxb_start, HALF);
-    always @(negedge AUXD)  if (watching) pulse_end("AUXD", auxd_start, HALF);
+    always @(negedge AUXB)  if (watching) pulse_end("AUXB", auxb_start, 2 * HALF);
+    always @(negedge AUXD)  if (watching) pulse_end("AUXD", auxd_start, 2 * HALF);
 
     // Check that every aux burst ends with a whole period
     // Count on the sampled outputs, since AUXEN and AUX rise in the same step.
@@ -269,7 +269,7 @@ module tb_sequencer;
 
         $display("monitors");
         check($sformatf("no unknown output in %0d samples", samples), unknown_samples == 0);
-        check("no overlap of MAIN and MAINB, AUX and AUXB, AUXD outside AUX, AUXEN gaps", overlap_samples == 0);
+        check("no overlap of MAIN and MAINB, AUX and AUXB outside AUXD, AUXD outside AUX, AUXEN gaps", overlap_samples == 0);
         check($sformatf("no runt in %0d pulses", pulses), runts == 0);
         check($sformatf("every one of %0d aux bursts ends with a whole period", bursts),
               bursts > 0 && broken_bursts == 0);
