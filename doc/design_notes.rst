@@ -299,3 +299,12 @@ The first two attempts are those of the first whole circuit, in the sections abo
      - 0.161 V, 0.055 V
      - 0.229 V, 0.021 V
      - 0.174 V, -0.100 V
+   * - 8
+     - signal spines of the drawn core 2 um apart (CI run of commit c184b50, extracted core)
+     - 0.161 V, 0.078 V
+     - 0.229 V, 0.022 V
+     - 0.174 V, -0.069 V
+
+After the eighth attempt forward_voltage holds at every corner. The rating margin holds at tt and
+ss and misses at ff by 69 mV, where every 1.8 V node with a fast edge overshoots the 1.98 V supply
+that is also its rating, so the row stays open with this best figure.

@@ -152,7 +152,7 @@ none does yet.
        routed netlist's driving cell, into 10 fF of wire, and the input buffers carry their
        routed fanout. The level shifters' input stages are 1/2 um with 20 fF each. What still
        exceeds 1.98 V at ff are the inverters' own edges, kit cells and drivers alike, by 10 to
-       50 mV.
+       70 mV (-0.069 V in the CI run of commit c184b50).
      - ratings row at ff, open in signoff/pending with its best figure and the attempts recorded
        in doc/design_notes.rst.
    * - L7

@@ -28,6 +28,8 @@ xboost BN BND VBULK AUXF AUXBF AUXDF AUXEN VDD VSS bulk_booster
 xcl BL PHL sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcr BR PHR sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xca BN PHA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* CD is 18 fF: BND only needs to lift the 6/0.9 native MT, and every femtofarad of CD is charge
+* that BN loses each cycle
 xcd BND PHD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * reservoirs
