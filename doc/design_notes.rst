@@ -305,6 +305,10 @@ The first two attempts are those of the first whole circuit, in the sections abo
      - 0.229 V, 0.022 V
      - 0.174 V, -0.069 V
 
-After the eighth attempt forward_voltage holds at every corner. The rating margin holds at tt and
+After the eighth attempt forward_voltage holds at every corner. Its worst, 0.229 V at ss, falls
+at 16.9 us in a rerun of the CI deck with BL, BLX and VBULK saved: in the second supply ramp BL
+still holds charge from before the 0.5 us collapse while VBULK, on the native tie, followed VDD
+down, and ML4 (gate BSC at 0 in rest) puts BL on BLX. In every operating state BLX stays within
+0.05 V of VBULK. The rating margin holds at tt and
 ss and misses at ff by 69 mV, where every 1.8 V node with a fast edge overshoots the 1.98 V supply
 that is also its rating, so the row stays open with this best figure.

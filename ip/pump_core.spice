@@ -15,14 +15,14 @@ xmr2 VOUT BL BR VBULK sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=
 * bulk blocking and bulk switch
 * The blocking switch sits on the BL side, so that while blocked the middle node hangs from VBULK
 * through ML3 and never rises above it.
-* 10 um each: VBULK only tracks the well and CBULK leakage in run
+* 10 um each: with blocking on in every state but rest, they only let VBULK follow BL or BR up in rest
 xml4 BLX BSC BL VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
 xml3 VBULK BR BLX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
 xmr4 BRX BSC BR VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
 xmr3 VBULK BL BRX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
 * middle nodes held to VBULK
 * While blocked, the opposite node's edge kicked BLX 0.26 V above VBULK through the gate overlap of
-* ML3. 100 fF to VBULK holds the kick under 0.05 V.
+* ML3. 100 fF to VBULK divides that kick by about seven.
 xclx BLX VBULK sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcrx BRX VBULK sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -49,8 +49,8 @@ xmt VDD VDD VBULK VSS sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 nf=4 ad=5.8 as=8.7 
 * flipping latch kick BSBI 0.27 V below VSS
 xsbin BSBI BLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbip BSBI BLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 20 fF on BSBI: the drawn BLOCK wire couples 9 fF into it, and the stage alone still let it swing
-* 0.1 V beyond the rails at ff
+* 20 fF on BSBI: the drawn BLOCK wire couples about 7 fF into it, and the stage alone still let it
+* swing 0.1 V beyond the rails at ff
 xsbc3 BSBI VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * pull-downs see VBULK, so thick oxide; 2 um beats the 1 um latch at ss
 xsbn1 BSCB BLOCK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -60,7 +60,8 @@ xsbp1 BSCB BSBL VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.
 xsbp2 BSBL BSCB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2
 * output stage
 * The pull-down goes to VSS. A native floor at VDD left BSC and HOLDH floating in rest while VBULK
-* sat below VDD, and HOLDH drifted above VBULK.
+* sat below VDD, and HOLDH drifted above VBULK. 2/0.5 up and 1/0.5 down, because BSC only moves at
+* enable and disable, into the gates of ML4 and MR4.
 xsbp3 BSC BSCB VBULK VBULK sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xsbn3 BSC BSCB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * latch nodes loaded to 20 fF each, because the full VBULK swing of one node kicked the other
