@@ -8,9 +8,10 @@ Pump core come from the sequence and pump benches at tt (the supply collapse ent
 under First bulk booster from its block bench and the sequence bench at tt, the power-good
 entries from the detector bench, and the sequencer entries from a co-simulation walk deck and the
 Icarus testbench. Entries marked "repair" belong to the review of the first whole circuit (cases
-L1 to L8 and M1 to M5 of doc/design_review.rst). Their figures name their runs, which used the
-schematic for every block but the core, and the extracted core from the entry "Core drawn"
-on.
+L1 to L8 and M1 to M5 of doc/design_review.rst). Each names its design run (a ``signoff sim``
+output folder under build/work, not committed) and its view: runs seq_l1, seq2, seq3 and the
+block benches used the schematic of every block, and runs from seq6 and pump_ext on used the
+extracted core with every other block on its schematic.
 
 Benches
 -------
@@ -41,6 +42,28 @@ Icarus shim aborted in the supply collapse
   until the supply is back at 16 us, which also matches a link that loses its supply and clock
   together.
 
+Run window that never opened
+  The first run window of the sequence bench counted only the load stretches before 14.3 us once
+  VOUT was within 2 % of its final value, and at ss VOUT never got there in time, so the script
+  failed with "the run window never opens" (run seq_ss_final). The stretch from 19 us, where the
+  final value is measured, is now part of the window. An empty window had first passed as a peak
+  near -100 V, so the generator writes each window's open time and the script fails on zero.
+
+Example run windows caught the ramp state
+  Fixed windows from 3.5 and 13.0 us still held the ramp at tt, VOUT being 2.75 V and 1.74 V there
+  with BLOCK high. The windows are the stretches at 200 uA with the clock running, counted only
+  while VOUT is within 2 % of its final value.
+
+Long figure lists cut short
+  ``signoff sim`` prints only the first figures of a bench with many ("and 28 more"), so the
+  crossing record takes the full list from the bench's own run log and checks it against that
+  count. The test case of that log is named .txt, because the project's .gitignore drops *.log.
+
+Negative forward figures
+  ``signoff sim`` fails a figure that meets a lone maximum only by being negative, and a reversed
+  substrate junction prints a negative forward voltage. The booster bench lists those figures in
+  ``as_printed``.
+
 Pump core
 ---------
 
@@ -66,23 +89,26 @@ CD driver kicked below VSS
 Rest tie pulled VBULK below a stranded BL (repair, L1)
   After the clock pause the rest tie, gated by VOUT, pulled VBULK down to VOUT plus a threshold
   while BL stayed at 2.45 V on CL, 0.36 V forward. The pFET tie and its REST shifter are gone,
-  and a 40 um native follower only lifts VBULK toward VDD. In the same run (sequence bench at tt)
-  VBULK stayed at 2.71 V over a BL of 2.61 V through the pause.
+  and a 40 um native follower only lifts VBULK toward VDD. In run seq_l1 (sequence bench at tt,
+  schematic) VBULK stayed at 2.71 V over a BL of 2.61 V through the pause.
 
 Middle node kicked above VBULK (repair, M2)
   With VBULK blocked, the opposite node's rising edge coupled through the gate overlap of ML3
   into BLX, whose own capacitance is about 15 fF, and lifted it 0.26 V above VBULK, 0.39 V at a
-  restart. Each middle node now carries 100 fF of MIM to VBULK (0.16 V at tt in the next run).
+  restart (run seq_l1 at tt, schematic). Each middle node now carries 100 fF of MIM to VBULK. In a
+  rerun of the ss deck of the CI run of commit c184b50 (extracted core) BLX stays within 0.05 V of
+  VBULK in every operating state.
 
 Stranded BL slammed into VDD (repair, M3)
   The first main edge after a restart lifted BR and turned ML1 hard on while BL still sat at
-  2.6 V from the pause, which pulled PHL 0.14 V below VSS. Natives gated by HOLDH return BL and
+  2.6 V from the pause, which pulled PHL 0.14 V below VSS (run seq_l1 at tt, schematic). Natives
+  gated by HOLDH return BL and
   BR to VDD during the boost.
 
 Shifter outputs floating in rest (repair, M4)
   With VBULK held a native threshold below VDD in rest, the native floors of BSC and HOLDH were in
   subthreshold, and HOLDH drifted above VBULK. On the extracted core the pump bench at tt, 1.62 V
-  and -20 C stopped at 0.71 us with a time step too small. It ran once the coupling capacitor
+  and -20 C stopped at 0.71 us with a time step too small (run pump_ext_tt). It ran once the coupling capacitor
   from VDD to HOLDH was removed in a scratch copy, and equally with a defined pull on HOLDH. The
   shifter outputs now swing from 0 to VBULK through a thick-oxide pull-down to VSS, and the run
   passes on the extracted core.
@@ -90,13 +116,61 @@ Shifter outputs floating in rest (repair, M4)
 Shifter input stages kicked beyond the rails (repair, L6)
   On the extracted core the BLOCK wire couples 9 fF into BSBI, and the minimum input inverter let
   BLOCK's edge and the flipping latch drive BSBI and HSHI 0.27 V below VSS at ss and 0.19 V
-  beyond the rails at ff. The input stages are 1/2 um, which left 0.10 V at ff, and each output
-  now carries 20 fF of MIM.
+  beyond the rails at ff (run seq6, extracted core). The input stages are 1/2 um, which left
+  0.10 V at ff (run seq8), and each output now carries 20 fF of MIM (0.084 V at ff, run seq9).
 
 Core drawn
   The core is drawn by layout/pump_core.tcl and signed off in signoff/boapump_core.toml. The
   estimated wire loads of ip/pump_core.spice failed LVS, being ideal elements that can't be
   drawn, and are removed now that the whole circuit runs on the extracted core.
+
+Layout
+------
+
+These come from ``make layout``, ``signoff extract`` and ``signoff run signoff/boapump_core.toml
+--only drc,lvs`` while drawing.
+
+Helpers hid Magic commands
+  Procedures named ``snap`` and ``drop`` replaced Magic's own commands, and the kit's generator
+  calls ``snap``, so generation failed with "wrong # args". They are now ``on_grid`` and
+  ``drop_pin``.
+
+Generator drew undersized contacts
+  After ``units microns`` the generator read box sizes in the wrong unit and refused its mcon. The
+  script keeps Magic's internal units and converts coordinates itself.
+
+No room for a drop
+  Where a device of the upper row stood over one of the lower row, the search for metal-3 drops
+  ran out of columns. The upper row's narrow drops use even lanes and the lower row's odd ones,
+  wide drops are placed first, and drops exactly one lane apart are no longer counted as clashing
+  through rounding. Adding the 20 fF loads of BSBI and HSHI met the same limit twice, and HSHI's
+  load is therefore a 5 x 2 um plate at the end of the logic row.
+
+Metal near a MIM bottom plate
+  capm.2b_a and capm.11 flagged a top-plate drop 0.5 um from the bottom plate. The top plate rises
+  on metal 4 to 1.65 um past the plate edge before it drops.
+
+Wide metal-2 spacing
+  met2.3b flagged the 4.6 um straps of ML2 and MR2 at 0.265 um from the gates' metal 2. The straps
+  end 0.1 um inside the contact rows, giving 0.315 um.
+
+Port labels off bare metal
+  Labels at the ends of tracks landed on via3 and were moved into space. Each label sits on bare
+  metal 4 clear of vias.
+
+Thick-oxide stages merged wells
+  A thick-oxide stage among the 1.8 V drivers, tried in a scratch copy, merged the wells on either
+  side of it (poly.13, nwell.8 and LVS errors). ``new_well`` goes on both sides of such devices,
+  with 7.5 um between slots.
+
+Stale cells read back
+  Running the script over an old build/layout loaded the old pump_core.mag and drew on top of it.
+  The script deletes its .mag files first.
+
+Spines coupled into the shifter inputs
+  The BLOCK and HOLD spines ran 0.5 um from BSBI and HSHI over the core's height, 9.2 and 9.6 fF
+  of coupling in the extraction. Spines now keep 2 um apart, which leaves 7.4 and 7.7 fF, the rest
+  being in the channels.
 
 First bulk booster
 ------------------
@@ -141,8 +215,9 @@ Delay node kicked below VSS
 Second bulk booster
 -------------------
 
-These come from the block bench (benches/blocks/booster.sp through benches/blocks.toml) at tt, ss
-and ff, and from the sequence bench at ss.
+These come from the block bench (benches/blocks/booster.sp through benches/blocks.toml, schematic)
+at tt, ss and ff, runs old_CORNER and oldgear_CORNER for the first booster and final_CORNER for the
+second, and from the sequence bench at ss (runs seq_ss and seq_ss_final).
 
 P-well above VBULK (repair, L2)
   MBF tied MT's p-well to BN, which reaches 3.4 V while VBULK is still near VDD, so the p-well
@@ -209,12 +284,13 @@ Supervisor
 
 RSTB kicked below VSS (repair, L5)
   The 0.42/1 um output stage could not hold RSTB against its own gate overlap when the NAND's fast
-  edge arrived, and RSTB went 0.18 V below VSS when the clock resumed (sequence bench at tt). The
+  edge arrived, and RSTB went 0.18 V below VSS when the clock resumed (run seq_l1 at tt). The
   output stage is a 1/2 um short-channel inverter.
 
 Long-channel stages after fast edges (repair, L5)
   The long-channel inverters on CLK and on the two timers let their own gate overlap kick CLKB,
-  OKH and OKL 0.10 to 0.15 V beyond the rails at ff (supervisor block bench). Every stage after a
+  OKH and OKL 0.10 to 0.15 V beyond the rails at ff (supervisor block bench, schematic, run
+  sup_ff). Every stage after a
   fast edge is now a short-channel inverter, and only the one on the slow delay node stays long.
 
 Sequencer
@@ -241,8 +317,8 @@ Icarus reduction of a concatenation
 
 VBULK followed BL and BR down under load (repair, M1)
   In run the bulk switches tied VBULK to BL and BR, so at 1 mA VBULK fell with their peaks to
-  2.99 V at ff before PGOOD fell, and once blocked BL spiked 0.36 V above it (sequence bench at
-  ff). The sequencer now keeps BLOCK high in every state but rest and runs the booster for two of
+  2.99 V at ff before PGOOD fell, and once blocked BL spiked 0.36 V above it (run seq2 at ff,
+  schematic). The sequencer now keeps BLOCK high in every state but rest and runs the booster for two of
   every 16 aux periods in run. The same run then gave 0.235 V, before the booster was repaired.
 
 Bridge edges straight into the output buffers (repair, L6)
@@ -252,8 +328,8 @@ Bridge edges straight into the output buffers (repair, L6)
 
 Shim time reversal with a loaded clock buffer
   With 40 fF on the output of the CLK input buffer, the Icarus shim reported time reversals at the
-  first sequencer edges at ss and the runs were void. With 10 fF, the load of the clock tree's
-  root buffer, the runs are clean.
+  first sequencer edges at ss and the runs were void (runs pump7 and seq7, extracted core). With
+  10 fF, the load of the clock tree's root buffer, the runs are clean (runs pump8 and seq8).
 
 Attempts on the forward voltage and rating rows
 -----------------------------------------------

@@ -121,7 +121,8 @@ none does yet.
      - serious
      - CD is 3 x 3 um and MT a 6/0.9 native, the BND precharge ends before AUXD, and MP's refill
        ends before BN rises again. The aim of 50 mV at ss is missed: 74 mV after ten aux cycles on
-       the block bench, 95 mV at the first main edge of the sequence bench, against the ten-cycle
+       the block bench (schematic, design run), 95 mV at the first main edge of the sequence bench
+       (CI run of commit c184b50, extracted core), against the ten-cycle
        residue of about 41 mV and BN's own parasitics.
      - sequence.vbulk_main_v printed at every corner, the booster_shortfall row of the block
        configuration, and the forward_voltage row.
@@ -132,7 +133,8 @@ none does yet.
      - Blocking stays on in every state but rest, and the booster refreshes VBULK for two of every
        16 aux periods in run (M1). The run figure is now set by the booster's PHASE node, not by
        BL or BR, and still misses the 0.10 V stretch. The refresh costs about 7 uA of idle
-       current at tt.
+       current at tt (idle bench, schematic, 130 uA in a design run against 123 uA in the CI run
+       of commit 0713f0a).
      - sequence.run_forward_v printed at every corner, the forward_voltage_stretch row, the idle
        and efficiency rows.
    * - L5
@@ -174,7 +176,8 @@ none does yet.
        signoff/boapump.toml, open in signoff/pending.
    * - M1
      - At 1 mA in run, VBULK followed BL and BR down through ML3 and ML4 before the overload was
-       detected. At ff VBULK fell to 2.99 V, and once blocked, BL spiked 0.36 V above it.
+       detected. At ff VBULK fell to 2.99 V, and once blocked, BL spiked 0.36 V above it (sequence
+       bench, schematic, design run).
      - serious
      - Blocking stays on in every state but rest, and the booster refreshes VBULK in run.
      - sequence bench, load step at 4.5 to 6 us (forward_voltage row at every corner).

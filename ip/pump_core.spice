@@ -14,7 +14,7 @@ xmr2 VOUT BL BR VBULK sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=
 
 * bulk blocking and bulk switch
 * The blocking switch sits on the BL side, so that while blocked the middle node hangs from VBULK
-* through ML3 and never rises above it.
+* through ML3 and does not charge to the peaks of BL.
 * 10 um each: with blocking on in every state but rest, they only let VBULK follow BL or BR up in rest
 xml4 BLX BSC BL VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
 xml3 VBULK BR BLX VBULK sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
@@ -40,7 +40,8 @@ xmrr VDD HOLDH BR VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8
 * rest tie
 * A native follower only lifts VBULK toward VDD and never pulls it down, so in rest VBULK falls
 * only with the highest diffusion of its well. No p+ on VDD sits in the VBULK well.
-* 40 um: VBULK trails a 1.8 V/us supply ramp by under 0.4 V, with the 21 uA that CBULK and the well draw
+* 40 um: VBULK trails a 1.8 V/us supply ramp by 0.37 V at tt and 0.41 V at ss, with the 21 uA that
+* CBULK and the well draw; a 10 um follower trailed by 0.43 V and 0.46 V
 xmt VDD VDD VBULK VSS sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 nf=4 ad=5.8 as=8.7 pd=24.6 ps=31.2
 
 * blocking shifter, BSC from 0 to VBULK
