@@ -10,6 +10,9 @@ all: build
 include mk/sequencer.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
+include mk/datasheet.mk
+include mk/flow.mk
 
 build: build/rtl/sequencer.vvp
 

@@ -23,8 +23,10 @@ xbhold 0 0 0 vbench vbench hold sky130_fd_sc_hd__buf_1
 xdut vdd 0 cathode vbulk bl br phl phr pha phab phd mainf mainbf auxf auxbf auxdf block hold pump_core
 
 * flying capacitors, top plate on the pumped node
-xcl bl phl sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcr br phr sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* The analog configuration judges every listed cell on its layout, so the capacitors outside the
+* drawn core come in as part of the bench.
+.include ../ip/flying_caps.spice
+xflying bl phl br phr 0 flying_caps
 
 * reservoirs, COUT as five 100 x 100 um plates
 xcout1 cathode 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -39,8 +41,6 @@ xca pha 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcd phd 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * estimated plate parasitics and routing of the analog top
-cpl phl 0 0.4p
-cpr phr 0 0.4p
 cpa pha 0 0.1p
 cpd phd 0 0.01p
 cwell vbulk 0 1.5p

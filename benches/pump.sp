@@ -32,11 +32,11 @@ cpg pgood 0 5f
 
 .control
 save v(cathode) i(vdd) v(vdd) v(en) v(xdut.vbulk) v(pgood)
-tran 0.5n 5u
+tran 0.5n 6u
 
 * figures over the last 20 cycles
-meas tran vout avg v(cathode) from=4u to=5u
-meas tran ripple pp v(cathode) from=4u to=5u
+meas tran vout avg v(cathode) from=5u to=6u
+meas tran ripple pp v(cathode) from=5u to=6u
 let ripple_mv = ripple*1000
 print ripple_mv
 
@@ -49,8 +49,8 @@ print wake_us
 * efficiency at the load
 let pout = v(cathode)*200u
 let pin = -v(vdd)*i(vdd)
-meas tran pout_avg avg pout from=4u to=5u
-meas tran pin_avg avg pin from=4u to=5u
+meas tran pout_avg avg pout from=5u to=6u
+meas tran pin_avg avg pin from=5u to=6u
 let efficiency_pct = 100*pout_avg/pin_avg
 print efficiency_pct
 .endc

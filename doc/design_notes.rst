@@ -331,6 +331,112 @@ Shim time reversal with a loaded clock buffer
   first sequencer edges at ss and the runs were void (runs pump7 and seq7, extracted core). With
   10 fF, the load of the clock tree's root buffer, the runs are clean (runs pump8 and seq8).
 
+Real-number model
+-----------------
+
+These come from the model bench (``signoff sim signoff/boapump.toml model``, extracted core, every
+other block on its schematic) in runs model_tt3 to model_tt9, model_ss1 to model_ss7 and
+model_ff1 to model_ff7, and from the Icarus runs of benches/model/tb_model.sv inside them.
+
+Model wake started from the clamp
+  After each hold the first model drooped VOUT over the whole time since the last stroke before
+  the hold, so every wake began at VCLAMP (0.3 V). The hold now restarts the droop from its
+  release.
+
+Model ripple short and PGOOD racing the clock
+  With VOUT updated every nanosecond on the same time steps as the strokes, the samples showed
+  24.0 of 25 mV of ripple. Updating VOUT at the stroke made PGOOD change in a clock edge's time
+  step, and the sequencer testbench counted 7 aux edges in place of 6. VOUT now changes half-way
+  between nanoseconds.
+
+Wake is charge-limited
+  The core's wake from VDD rises by a nearly fixed step per stroke (73 mV at 200 uA at tt) and is
+  geometric only near its end, so a single ramp factor ran up to 0.45 V ahead of the transistors
+  (model_tt3). STROKE_CHARGE now limits each rise, and RAMP_FACTOR is fitted on the tail only.
+  The model's wake is then within 29, 133 and 29 ns of the whole circuit at tt, ss and ff
+  (model_tt9, model_ss7, model_ff7).
+
+Hold drop
+  The hold switch leaves VOUT 58 mV below VDD at 200 uA at tt. HOLD_RESISTANCE is fitted from a
+  hold run of the core (277, 261 and 308 ohm) and defaults to 0 in the model, because the
+  sequencer testbench checks that HOLD returns VOUT to VDD.
+
+The core alone cannot hold 300 uA at ss
+  On its own bench (kit-buffer clocks, VBULK on CBULK with the aux clocks stopped), the core fell
+  from 2.76 V to 2.55 V in 2.5 us at 300 uA (model_ss2), and from VDD it reached only 2.01 V in
+  3 us (model_ss1). The fit uses 100 uA and the 200 uA end of the wake run.
+
+Clock drivers in the fit runs
+  Driving the fit runs through buf_2 and the circuit's clock_driver in place of buf_4 raised the
+  core's VOUT at ss (2.955 V against 2.943 V) but moved the model away from the whole circuit
+  (10.97 mV, wake 2.684 against 2.918 us, model_ss4), so the kit buffers of benches/core.sp stay.
+
+Schematic-only cell in the analog configuration
+  Listing flying_caps with only its schematic in signoff/boapump_core.toml failed core_vout with
+  "flying_caps has no layout yet", and the configuration gave SIGNOFF FAIL (model_core_signoff).
+  The core bench includes ip/flying_caps.spice itself, and the configuration then passed
+  (model_core_signoff2).
+
+Pump bench window not settled at ss
+  At ss the whole circuit is within 2 % of its final level only from about 3.9 us, so the pump
+  bench's 4 to 5 us window still drifted by 13 mV and its ripple read 54.0 mV, about 35 mV of it
+  ramp (pump_ss_window). The pump bench now runs to 6 us and takes its figures over 5 to 6 us,
+  which gives 21.2 mV of ripple and a wake of 2.919 us at ss (pump_ss_6us).
+
+Sequencer flow
+--------------
+
+These come from ``make flow`` (build/flow), the flow bench (flow_bench) and the sequence and pump
+benches with the routed cells (flow_sequence_ff, flow_pump_tt, extracted core, every other block
+on its schematic).
+
+Port cells of the co-simulation view (L6)
+  The view stood a buf_1 in for each input and for each cell behind an output, put a buf_2 on
+  each output, and estimated 10 fF inside. The routed sequencer roots CLK in two clkbuf_2 and
+  buffers EN, RSTB, PGOOD and every output with clkdlybuf4s15_1, with 0.1 to 10.1 fF on those
+  nets. The view now holds the routed cells and the extracted wire, and the top adds the routed
+  port nets to its 20 fF estimate of top-level wire. At ff the least rating margin moved from
+  -0.069 V to -0.125 V with the top-level wire left out, and to -0.120 V with it, at the AUX
+  output cell's overshoot above the 1.98 V supply.
+
+Bridge edge into a clock gate
+  With MAINB's nor2b_1 driven straight from the bridge on its A input, its output was kicked
+  0.29 V above VDD at ff (rating margin -0.291 V, an intermediate run in flow_sequence_ff). In
+  the routed netlist a clkbuf_2 leaf drives that input, so the view now has both gate-tree leaves
+  with their routed loads.
+
+Bounds alone left check_setup unclean
+  With only set_max_delay on the asynchronous inputs and the outputs, check_setup listed three
+  inputs without an input delay, eight outputs without an output delay, and pgood_sync[0]/D as
+  unconstrained. A zero input and output delay now sits beside each bound, and check_setup is
+  clean. Setup slack went from 1.19 to 0.98 ns, because the output bound now includes the 0.2 ns
+  uncertainty.
+
+Clock tree drew most of the logic's power
+  The inferred tree used clkbuf_8 (seven for 21 sinks), and the clock took 25.0 of 44.8 uW at tt
+  in run. CTS_BUF_LIST = clkbuf_2 brought the block to 35.9 uW with 0.90 ns of setup slack. A
+  trial flow with clkbuf_1 gave 34.1 uW but only 0.59 ns.
+
+Datasheet runs
+--------------
+
+These come from ``make sweeps`` (benches/datasheet.toml, extracted core, every other block on its
+schematic), runs in build/datasheet.
+
+Pump collapses above about 400 uA
+  After a wake at 200 uA, a step to 700 uA or 1 mA at tt takes VOUT through VDD down to 0.43 V and
+  0.23 V, where the photodiode's diode carries the load. At ss the same happens at 400 uA
+  (1.57 V). At tt and 700 uA VOUT falls at a steady 2.8 V/us from the step while VBULK stays at
+  3.56 V, and PGOOD falls near 2.2 V. Started into the load, the pump does not come up at 700 uA
+  at any corner, nor at 400 uA at ss. The cause is not analysed and there is no fix yet (review
+  case M8).
+
+Probe lists regenerated under a running sequence run
+  Twice the trace run failed in its post script ("no value for probe563 of xdut.xcd:across"),
+  because the probe lists were regenerated for the flying-capacitor block while the run was going,
+  so the deck had the old measure lines and junctions.tcl read the new table. Each datasheet run
+  now records a digest of its sources when it starts.
+
 Attempts on the forward voltage and rating rows
 -----------------------------------------------
 

@@ -6,7 +6,7 @@ plan. Each finding below is a concrete failing case, worked by hand from the kit
 parameters. The plan was fixed and no limit was eased. A second review of the plan added the
 cases D1 and D2. The first whole circuit was then reviewed from its netlists and the waveforms of
 its sequence bench, which added the cases L1 to L8. The cases M1 to M5 were found while L1 to L8
-were repaired, and M5 records where the design now departs from the specification's description
+were repaired, M6 and M7 while the model and the sequencer's flow were built, and M5 records where the design now departs from the specification's description
 of the booster. The last column names the run or test that now covers each case, or says why
 none does yet.
 
@@ -210,3 +210,34 @@ none does yet.
        and g5v0d10v5 devices for its logic and MOS capacitors. No deep n-well is drawn. This is a
        departure from the specification's description of the booster, not from any limit.
      - ratings row and the booster block bench's substrate rows at every corner and crossing.
+   * - M6
+     - MAIN and MAINB leave the sequencer through an and2_1 and a nor2b_1 gated by CLK, and their
+       outputs reach ports, so OpenSTA infers no clock-gating check there and
+       set_clock_gating_check adds none. The enables change about 0.27 ns (MAIN) and 0.36 ns
+       (MAINB) after the clock edge reaches the gate at the fast corner, and about 0.9 ns at the
+       slow one, read from the routed netlist's delays.
+     - moderate
+     - None yet. Each enable changes only while the gate's clock input holds the output low, so
+       the margin is that of the clock tree's balance. A latch-based gate cell would move the
+       check into the timer.
+     - not timed by the flow. The sequencer testbench checks for runts at zero delay, and the
+       co-simulation runs the routed cells but not the routed flop-to-gate delays.
+   * - M7
+     - At ss the whole circuit is within 2 % of its final VOUT only from about 3.9 us, so the pump
+       bench's 4 to 5 us window still drifted by 13 mV, and its ripple figure (54.0 mV) held about
+       35 mV of ramp.
+     - moderate
+     - The pump bench runs to 6 us and takes its figures over 5 to 6 us, where the same ss run
+       gives 21.2 mV of ripple and a wake of 2.919 us (2.917 us before).
+     - ripple and wake rows at every corner.
+   * - M8
+     - After a wake at 200 uA, a lasting step to 700 uA takes VOUT through VDD down to 0.43 V at tt
+       (falling at about 2.8 V/us from the step while VBULK stays at 3.56 V), and a step to 400 uA
+       takes it to 1.57 V at ss. Started into the load, the pump does not come up at 700 uA at any
+       corner, nor at 400 uA at ss. A doubler with 20 pF at 20 MHz and the fitted output
+       resistance should carry about 1 mA at 2 V or more.
+     - moderate
+     - None yet, and the cause is not analysed. The datasheet rates the continuous load at 200 uA,
+       the specification's figure, and gives the sweep. The 1.5 us step to 1 mA of the sequence
+       bench recovers.
+     - load sweep of ``make sweeps`` (doc/sweeps.rst), outside CI.

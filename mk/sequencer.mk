@@ -9,7 +9,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	$(IVERILOG) -g2012 -Wall -DCOSIM -s sequencer_cosim -o $@ $<
 
 # Compile and run the self-checking testbench
-build/tests/sequencer/tb_sequencer.vvp: tests/sequencer/tb_sequencer.sv rtl/sequencer.sv
+build/tests/sequencer/tb_sequencer.vvp: tests/sequencer/tb_sequencer.sv rtl/sequencer.sv rtl/boapump_model.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tb_sequencer -o $@ $^
 

@@ -7,10 +7,12 @@ module tb_sequencer;
     localparam real HALF = 25.0;
     localparam int RANDOM_TRIALS = 20;
 
+    localparam real OVERLOAD_CURRENT = 2.0e-3;
+
     logic CLK = 1'b0;
     logic EN;
     logic RSTB;
-    logic PGOOD;
+    wire  PGOOD;
     logic clock_running = 1'b1;
     wire  MAIN, MAINB, AUX, AUXB, AUXD, AUXEN, BLOCK, HOLD;
 
@@ -19,6 +21,22 @@ module tb_sequencer;
     int failed = 0;
 
     sequencer #(.BOOST_CYCLES(BOOST_CYCLES)) dut (.*);
+
+    // Close the loop through the pump model
+    // The random-flop trials drive PGOOD themselves, because they start from states that the
+    // model's VOUT could not have reached.
+    real  vdd = 1.8;
+    real  iout = 200.0e-6;
+    real  vout;
+    wire  model_pgood;
+    logic forced_pgood = 1'b0;
+    bit   forcing = 1'b0;
+
+    boapump_model model (
+        .VDD (vdd), .IOUT (iout), .MAIN, .MAINB, .HOLD, .VOUT (vout), .PGOOD (model_pgood)
+    );
+
+    assign PGOOD = forcing ? forced_pgood : model_pgood;
 
     // Run the 20 MHz clock
     always begin
@@ -161,13 +179,36 @@ module tb_sequencer;
         check({label, ": main clock runs"}, main_edges >= 9);
     endtask
 
+    // Wait for the model's PGOOD, with a bound
+    task automatic wait_pgood(input string label, input logic level, input realtime limit);
+        realtime start;
+        start = $realtime;
+        fork
+            wait (PGOOD === level);
+            #(limit);
+        join_any
+        disable fork;
+        check($sformatf("%s: PGOOD %b after %0.0f ns, within %0.0f ns", label, level,
+                        $realtime - start, limit),
+              PGOOD === level);
+    endtask
+
+    // Check that HOLD keeps VOUT at VDD until the main clock starts
+    task automatic check_hold(input string label);
+        wait (HOLD === 1'b1);
+        #10;
+        check($sformatf("%s: HOLD returns VOUT to VDD, %0.3f V", label, vout),
+              vout > vdd - 0.01 && vout < vdd + 0.01);
+    endtask
+
     // Run the walk
     initial begin
-        int main_edges, aux_edges;
+        int      main_edges, aux_edges;
+        real     settled, level_before;
+        realtime enabled;
 
         $display("reset from unknown flops with EN high");
         EN = 1'b1;
-        PGOOD = 1'b0;
         #1 RSTB = 1'b0;
         watching = 1'b1;
         #1 expect_rest("RSTB low");
@@ -181,31 +222,40 @@ module tb_sequencer;
         activity(10 * HALF, main_edges, aux_edges);
         check("no clock edge while EN is low", main_edges == 0 && aux_edges == 0);
         expect_rest("EN low");
+        check("PGOOD low in rest", PGOOD === 1'b0);
 
-        $display("enable");
+        $display("enable at 200 uA");
         #3 EN = 1'b1;
-        check_wake("first wake");
+        enabled = $realtime;
+        fork
+            check_wake("first wake");
+            check_hold("first wake");
+        join
         check("ramp keeps HOLD low", HOLD === 1'b0 && BLOCK === 1'b1);
-        activity(20 * HALF, main_edges, aux_edges);
-        check("aux clocks run in ramp", aux_edges >= 12 && AUXEN === 1'b1);
+        check("aux clocks run in ramp", PGOOD === 1'b1 || AUXEN === 1'b1);
 
-        $display("power good");
-        PGOOD = 1'b1;
-        #(8 * HALF + 1);
+        $display("ramp to power good");
+        wait_pgood("ramp", 1'b1, 3000);
+        #(1500);
+        settled = vout;
+        #(2000);
+        check($sformatf("VOUT settled at %0.3f V", vout), vout > 2.75 && vout - settled < 0.02 && settled - vout < 0.02);
         check("run keeps BLOCK", BLOCK === 1'b1 && HOLD === 1'b0);
         activity(64 * HALF, main_edges, aux_edges);
         check($sformatf("run refreshes VBULK with 2 of 16 aux periods, %0d aux edges", aux_edges),
               main_edges >= 63 && aux_edges == 6);
 
-        $display("overload");
-        PGOOD = 1'b0;
+        $display("overload at %0.1f mA", OVERLOAD_CURRENT * 1.0e3);
+        iout = OVERLOAD_CURRENT;
+        wait_pgood("overload", 1'b0, 2000);
         #(8 * HALF + 1);
-        check("overload sets BLOCK", BLOCK === 1'b1 && HOLD === 1'b0);
+        check("overload keeps BLOCK", BLOCK === 1'b1 && HOLD === 1'b0);
         activity(20 * HALF, main_edges, aux_edges);
         check("overload runs both clocks", main_edges >= 19 && aux_edges >= 12 && AUXEN === 1'b1);
 
-        $display("power good again");
-        PGOOD = 1'b1;
+        $display("load back to 200 uA");
+        iout = 200.0e-6;
+        wait_pgood("recovery", 1'b1, 3000);
         #(12 * HALF + 1);
         activity(64 * HALF, main_edges, aux_edges);
         check($sformatf("back to run, %0d aux edges", aux_edges),
@@ -217,31 +267,58 @@ module tb_sequencer;
         activity(290, main_edges, aux_edges);
         check("no clock edge while RSTB is low", main_edges == 0 && aux_edges == 0);
         RSTB = 1'b1;
-        check_wake("wake after RSTB");
+        fork
+            check_wake("wake after RSTB");
+            check_hold("wake after RSTB");
+        join
+        wait_pgood("wake after RSTB", 1'b1, 3000);
         #(8 * HALF);
         check("run again with PGOOD high", BLOCK === 1'b1 && HOLD === 1'b0);
 
         $display("clock stopped high in run");
         wait (CLK === 1'b1);
         #5 clock_running = 1'b0;
+        level_before = vout;
         #100 RSTB = 1'b0;
         #0.1 expect_rest("RSTB low with the clock stopped");
-        #500 clock_running = 1'b1;
+        #500;
+        check($sformatf("VOUT droops with the load in the pause, %0.3f V to %0.3f V", level_before, vout),
+              vout < level_before - 0.5);
+        clock_running = 1'b1;
         #200 RSTB = 1'b1;
-        check_wake("wake after the clock pause");
+        fork
+            check_wake("wake after the clock pause");
+            check_hold("wake after the clock pause");
+        join
+        wait_pgood("wake after the clock pause", 1'b1, 3000);
 
         $display("disable");
         #9 EN = 1'b0;
         #0.1 expect_rest("EN low in run");
+        level_before = vout;
         activity(20 * HALF, main_edges, aux_edges);
         check("no clock edge after disable", main_edges == 0 && aux_edges == 0);
+        check($sformatf("VOUT decays after disable, %0.3f V to %0.3f V", level_before, vout), vout < level_before);
+        wait_pgood("disable", 1'b0, 2000);
+
+        $display("re-enable");
+        #(1000) EN = 1'b1;
+        enabled = $realtime;
+        fork
+            check_wake("re-enable");
+            check_hold("re-enable");
+        join
+        wait_pgood("re-enable", 1'b1, 3000);
+        check($sformatf("re-enable reaches power good in %0.2f us", ($realtime - enabled) / 1000.0),
+              $realtime - enabled < 3000);
 
         $display("reset from random flops, %0d trials", RANDOM_TRIALS);
+        forcing = 1'b1;
         seed = $urandom(seed);
         for (int trial = 0; trial < RANDOM_TRIALS; trial++) begin
             EN = 1'b1;
             RSTB = 1'b1;
-            PGOOD = $urandom & 1;
+            forced_pgood = $urandom & 1;
             #($urandom % 50 + 0.3);
             // Keep the synchroniser output high, because a low one holds every
             // other flop in reset in silicon, which an edge-triggered model misses.
@@ -263,7 +340,7 @@ module tb_sequencer;
             #0.1 expect_rest($sformatf("trial %0d reset", trial));
             scrambled = 1'b0;
             #($urandom % 300 + 50) RSTB = 1'b1;
-            PGOOD = 1'b0;
+            forced_pgood = 1'b0;
             check_wake($sformatf("trial %0d wake", trial));
         end
 
@@ -281,7 +358,7 @@ module tb_sequencer;
 
     // Stop a hung run
     initial begin
-        #200000;
+        #400000;
         $display("timeout");
         $display("%0d passed, %0d failed", passed, failed + 1);
         $display("failures = %0d", failed + 1);

@@ -1,0 +1,59 @@
+boapump model fit, drawn core held at VDD at one load
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* main clocks stopped low through kit buffers, as at the end of the boost
+xbmain 0 0 0 vbench vbench mainf sky130_fd_sc_hd__buf_4
+xbmainb 0 0 0 vbench vbench mainbf sky130_fd_sc_hd__buf_4
+
+* aux clocks stopped, blocking on, hold on
+xbauxf 0 0 0 vbench vbench auxf sky130_fd_sc_hd__buf_1
+xbauxbf 0 0 0 vbench vbench auxbf sky130_fd_sc_hd__buf_1
+xbauxdf 0 0 0 vbench vbench auxdf sky130_fd_sc_hd__buf_1
+xbblock vbench 0 0 vbench vbench block sky130_fd_sc_hd__buf_1
+xbhold vbench 0 0 vbench vbench hold sky130_fd_sc_hd__buf_1
+
+xdut vdd 0 cathode vbulk bl br phl phr pha phab phd mainf mainbf auxf auxbf auxdf block hold pump_core
+
+* flying capacitors, top plate on the pumped node
+xflying bl phl br phr 0 flying_caps
+
+* reservoirs, COUT as five 100 x 100 um plates
+xcout1 cathode 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcout2 cathode 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcout3 cathode 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcout4 cathode 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcout5 cathode 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcbulk vbulk 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=100
+
+* booster capacitors as loads on the stopped aux plates
+xca pha 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcd phd 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* estimated plate parasitics and routing of the analog top
+cpa pha 0 0.1p
+cpd phd 0 0.01p
+cwell vbulk 0 1.5p
+cwbl bl 0 0.1p
+cwbr br 0 0.1p
+cwout cathode 0 0.2p
+cwab phab 0 0.02p
+
+* photodiode: a sink of {load} into the 0.9 V receiver input
+vrx rx 0 0.9
+iload cathode rx {load}
+cpdiode cathode rx 1p
+xdpd rx cathode sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80
+
+* start at VDD, VBULK at the booster's level after the boost
+.ic v(cathode)={vdd} v(vbulk)={1.97*vdd} v(bl)={vdd} v(br)={vdd}
+
+.control
+save v(cathode)
+tran 0.2n 0.5u uic
+set wr_singlescale
+wrdata hold.txt v(cathode)
+.endc
+.end

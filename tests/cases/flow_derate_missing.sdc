@@ -1,0 +1,3 @@
+create_clock -name clk -period 50.0000 [get_ports {CLK}]
+set_propagated_clock [get_clocks {clk}]
+set_timing_derate -early 0.9500

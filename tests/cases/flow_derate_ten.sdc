@@ -1,0 +1,4 @@
+create_clock -name clk -period 50.0000 [get_ports {CLK}]
+set_propagated_clock [get_clocks {clk}]
+set_timing_derate -early 0.9000
+set_timing_derate -late 1.1000

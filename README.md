@@ -132,6 +132,9 @@ bash .ci/run
 bench at one corner. `make layout` draws the core into build/layout (``make build`` includes it),
 `make layout-png` renders doc/pump_core_layout.png, and `make crossings` runs each block's shortest
 bench at the corner crossings and writes doc/crossings.rst. The crossings are not run in CI.
+`make sweeps` runs the load sweep, the detector's mismatch samples and the sequence trace outside
+CI and writes doc/sweeps.rst, and `make datasheet` plots them into doc/datasheet_*.png with gnuplot,
+which you install with `apt-get install -y gnuplot-nox`.
 
 ## Benches
 
