@@ -57,7 +57,7 @@ Example run windows caught the ramp state
 Long figure lists cut short
   ``signoff sim`` prints only the first figures of a bench with many ("and 28 more"), so the
   crossing record takes the full list from the bench's own run log and checks it against that
-  count. The test case of that log is named .txt, because the project's .gitignore drops *.log.
+  count. The test case of that log is named .txt, because the project's .gitignore drops ``*.log``.
 
 Negative forward figures
   ``signoff sim`` fails a figure that meets a lone maximum only by being negative, and a reversed
@@ -486,6 +486,12 @@ The first two attempts are those of the first whole circuit, in the sections abo
      - 0.161 V, 0.078 V
      - 0.229 V, 0.022 V
      - 0.174 V, -0.069 V
+   * - 9
+     - the routed sequencer's port cells, clock gates and extracted wire in the co-simulation, the
+       pump bench's window at 5 to 6 us (CI run of commit 541b513, extracted core)
+     - 0.167 V, 0.030 V
+     - 0.229 V, 0.021 V
+     - 0.182 V, -0.122 V
 
 After the eighth attempt forward_voltage holds at every corner. Its worst, 0.229 V at ss, falls
 at 16.9 us in a rerun of the CI deck with BL, BLX and VBULK saved: in the second supply ramp BL
@@ -494,3 +500,9 @@ down, and ML4 (gate BSC at 0 in rest) puts BL on BLX. In every operating state B
 0.05 V of VBULK. The rating margin holds at tt and
 ss and misses at ff by 69 mV, where every 1.8 V node with a fast edge overshoots the 1.98 V supply
 that is also its rating, so the row stays open with this best figure.
+
+The ninth attempt replaced the stand-in cells of the co-simulation with those of the routed
+sequencer, which the review asked for (L6). Its kit cells are lighter and drive lighter nets, so
+their own edges overshoot further: the worst item at ff is now the nor2b_1 clock gate of MAINB
+(-0.122 V), and at tt the RSTB input buffer (0.030 V). The eighth attempt's -0.069 V stays the
+best figure of the row.

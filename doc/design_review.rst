@@ -6,7 +6,8 @@ plan. Each finding below is a concrete failing case, worked by hand from the kit
 parameters. The plan was fixed and no limit was eased. A second review of the plan added the
 cases D1 and D2. The first whole circuit was then reviewed from its netlists and the waveforms of
 its sequence bench, which added the cases L1 to L8. The cases M1 to M5 were found while L1 to L8
-were repaired, M6 and M7 while the model and the sequencer's flow were built, and M5 records where the design now departs from the specification's description
+were repaired, M6 to M8 while the model, the sequencer's flow and the datasheet's sweeps were
+built, and M5 records where the design now departs from the specification's description
 of the booster. The last column names the run or test that now covers each case, or says why
 none does yet.
 
@@ -150,20 +151,23 @@ none does yet.
      - The 1.8 V class is rated at the 1.98 V top of the supply on the peak, and the kit buffers at
        the sequencer's outputs overshot to 2.058 V at ff, driven by 100 ps bridge edges.
      - serious, decided
-     - The rating stays at 1.98 V on the peak. Each bridge now drives a buf_1 that stands for the
-       routed netlist's driving cell, into 10 fF of wire, and the input buffers carry their
-       routed fanout. The level shifters' input stages are 1/2 um with 20 fF each. What still
-       exceeds 1.98 V at ff are the inverters' own edges, kit cells and drivers alike, by 10 to
-       70 mV (-0.069 V in the CI run of commit c184b50).
-     - ratings row at ff, open in signoff/pending with its best figure and the attempts recorded
-       in doc/design_notes.rst.
+     - The rating stays at 1.98 V on the peak. The co-simulation view now holds the routed
+       sequencer's own port cells, clock roots and clock gates with their extracted wire
+       (flow/config.mk, 6_final.v and 6_final.spef), and the top adds 20 fF of estimated wire to
+       each output. The level shifters' input stages are 1/2 um with 20 fF each. What still
+       exceeds 1.98 V at ff are the inverters' own edges, kit cells and drivers alike: -0.122 V at
+       MAINB's nor2b_1 clock gate in the CI run of commit 541b513, against -0.069 V with the
+       stand-in cells before.
+     - ratings row at ff, open in signoff/pending with its best figure and the nine attempts
+       recorded in doc/design_notes.rst.
    * - L7
      - The sequencer's flops and gates run in Icarus and draw no supply current, so the efficiency
        and idle figures count only its input and output cells.
      - moderate
-     - The omission is stated beside those figures. The estimate from the routed sequencer's power
-       report waits for the flow, which is not built yet.
-     - not yet. The flow stands in signoff/pending.
+     - The routed sequencer's power report gives 35.9 uW at 20 MHz in run at tt, about 28 uW of it
+       outside the simulations. Counted, the no-load current is about 153 uA and the efficiency
+       at 200 uA about 68.3 % (70.3 % simulated), which misses the 70 % stretch.
+     - flow bench (logic_power_uw), the README's results and the datasheet's power table.
    * - L8
      - During both supply ramps VDD led VBULK by up to 0.34 V, forward-biasing the p+ of the rest
        tie on VDD in the VBULK well, while the forward-voltage row judged only above 90 % of VDD.

@@ -52,66 +52,82 @@ grounded p+ rings. The picture is made by layout/pump_core_png.py (``make layout
 
 ## Results
 
-Every figure below comes from ``bash .ci/run`` on a clean clone of commit c184b50. The core is
+Every figure below comes from ``bash .ci/run`` on a clean clone of commit 541b513. The core is
 simulated from its extracted layout (capacitance only) and every other block from its schematic,
-with the whole circuit on transistors and the sequencer co-simulated in Icarus. ``signoff`` labels
-such runs "on the schematic" because some of their cells are schematics. The core alone
-(benches/core.sp) runs on its extracted netlist only.
+with the whole circuit on transistors and the sequencer co-simulated in Icarus through the cells
+of its routed netlist. ``signoff`` labels such runs "on the schematic" because some of their cells
+are schematics. The core alone (benches/core.sp) runs on its extracted netlist only. The model
+rows come from the fitted real-number model, and the logic rows from Icarus and the sequencer's
+OpenROAD flow.
 
 | figure | limit | tt 1.80 V 25 C | ss 1.62 V -20 C | ff 1.98 V 85 C | status |
 |---|---|---|---|---|---|
-| VOUT at 200 uA (V) | 2.75 min | 3.293 | 2.938 | 3.608 | met |
-| VOUT at 200 uA, VDD 1.62 V, -20 C / 85 C (V) | 2.75 min | 2.927 / 2.930 | 2.938 / 2.951 | 2.899 / 2.899 | met |
+| VOUT at 200 uA (V) | 2.75 min | 3.290 | 2.945 | 3.604 | met |
+| VOUT at 200 uA, VDD 1.62 V, -20 C / 85 C (V) | 2.75 min | 2.927 / 2.927 | 2.945 / 2.948 | 2.898 / 2.897 | met |
 | core alone, VOUT at 200 uA, VDD 1.62 V, -20 C / 85 C (V) | 2.75 min | 2.925 / 2.931 | 2.941 / 2.953 | 2.887 / 2.900 | met, extracted core alone |
-| ripple at 200 uA (mV p-p) | 100 max | 25.1 | 52.8 | 32.3 | met |
-| enable to 2 % of final (us) | 3.0 max | 1.89 | 2.92 | 1.71 | met, 80 ns to spare at ss |
-| efficiency at 200 uA (%) | 60 min (70 stretch) | 71.1 | | | met, stretch met |
-| no-load supply current (uA) | 300 max | 134 | | | met |
-| VOUT at the end of the sequence (V) | 2.75 min | 3.293 | 2.942 | 3.608 | met |
-| VBULK at the first main edge (V) | printed | 3.488 | 3.145 | 3.824 | 112, 95 and 136 mV short of 2VDD |
-| peak pFET forward voltage (V) | 0.25 max (0.10 stretch) | 0.161 | 0.229 | 0.174 | met, stretch missed |
-| pFET forward voltage in run (V) | printed | 0.159 | 0.153 | 0.172 | |
-| pFET forward voltage over the supply ramps (V) | 0.25 max, own row | 0.424 | 0.530 | 0.480 | not met, pending |
-| least rating margin (V) | 0 min | 0.078 | 0.022 | -0.069 | not met at ff, pending |
+| ripple at 200 uA (mV p-p) | 100 max | 27.6 | 21.2 | 36.5 | met |
+| enable to 2 % of final (us) | 3.0 max | 1.89 | 2.92 | 1.71 | met, 81 ns to spare at ss |
+| efficiency at 200 uA (%) | 60 min (70 stretch) | 70.3 | | | met, stretch met |
+| no-load supply current (uA) | 300 max | 137 | | | met |
+| VOUT at the end of the sequence (V) | 2.75 min | 3.290 | 2.942 | 3.604 | met |
+| VBULK at the first main edge (V) | printed | 3.487 | 3.145 | 3.822 | 113, 95 and 138 mV short of 2VDD |
+| peak pFET forward voltage (V) | 0.25 max (0.10 stretch) | 0.167 | 0.229 | 0.182 | met, stretch missed |
+| pFET forward voltage in run (V) | printed | 0.166 | 0.158 | 0.180 | |
+| pFET forward voltage over the supply ramps (V) | 0.25 max, own row | 0.424 | 0.518 | 0.480 | not met, pending |
+| least rating margin (V) | 0 min | 0.030 | 0.021 | -0.122 | not met at ff, pending |
 | power-good rising trip, -20 C and 85 C (V) | 2.50 to 2.70 | 2.612 to 2.616 over all corners | | | met |
 | power-good rising trip, 30 mismatch samples a corner (V) | 2.50 to 2.70 | 2.600 to 2.627 over 90 samples | | | met |
-| sequencer bench failures | 0 | 0 | | | met |
+| model against the transistors, VOUT at 200 uA (mV) | 50 max | 1.60 | 2.92 | 3.95 | met, model |
+| fitted output resistance (ohm) | printed | 1178 | 1255 | 1264 | model |
+| sequencer bench failures | 0 | 0 | | | met, Icarus with the model in the loop |
+| sequencer setup / hold slack, slow and fast, 5 % derate (ns) | 0 min | 0.90 / 0.14 | | | met, routed |
+| sequencer detailed-route violations | 0 | 0 | | | met, routed |
+| sequencer power at 20 MHz in run (uW) | printed | 35.9 (20.0 uA) | | | routed, tt Liberty |
 | core DRC errors, LVS | 0, match | 0, match | | | met (signoff/boapump_core.toml, SIGNOFF PASS) |
 
-The efficiency and no-load figures count the sequencer's input and output cells but not its
-flops and gates, which run in Icarus and draw no supply current here. The logic's own power waits
-for the routed sequencer's power report.
+The efficiency and no-load figures count the sequencer's port cells and clock gates, which the
+co-simulation draws as transistors, but not its flops and clock tree, which run in Icarus. The
+routed sequencer's power report gives 35.9 uW for the whole block at 20 MHz in run, of which the
+cells on its port nets take 7.5 uW, so about 28 uW (16 uA) is not in those figures. Counted, it
+takes the no-load current to about 153 uA and the efficiency at tt to about 68.3 %, below the
+70 % stretch and above the 60 % limit.
 
 The forward voltage over the supply ramps is printed over the whole of both up-ramps, which the
-forward-voltage row judges only above 90 % of VDD. At ss it is set by the booster's AUXENB, still
-charged from the supply collapse when the second ramp starts from 0 V, and at tt and ff by VOUT,
-which the illuminated photodiode holds about 0.45 V above an unpowered VBULK. At ff the rating
-margin is set by the 1.8 V inverters' own edges, which overshoot the 1.98 V supply that is also
+forward-voltage row judges only above 90 % of VDD. At ss it is set by the booster's AUXENB stage,
+still charged from the supply collapse when the second ramp starts from 0 V, and at tt and ff by
+VOUT, which the illuminated photodiode holds about 0.45 V above an unpowered VBULK. At ff the
+rating margin is set by the 1.8 V kit cells' own edges, now those of the routed sequencer's gate
+and port cells (MAINB's clock gate at -0.122 V), which overshoot the 1.98 V supply that is also
 their rating. Both stand in signoff/pending with their analysis.
+
+The pump holds the specification's 200 uA at every corner, but not much more. In the load sweep
+of doc/sweeps.rst a lasting step to 700 uA collapses VOUT at every corner, and one to 400 uA at ss
+(review case M8). The 1.5 us step to 1 mA of the sequence bench recovers.
 
 The corner crossings outside CI (slow and cold, fast and hot at 1.62 V, and slow and fast with the
 opposite res and cap) are recorded in doc/crossings.rst, from ``make crossings`` on each block's
-shortest bench, misses included.
-
-The real-number model, the sequencer's OpenROAD flow and the datasheet are not built yet, and
-their rows stand in signoff/pending with the two unmet rows above.
+shortest bench, misses included. doc/datasheet.rst is the user guide, with the plots made by
+``make datasheet``.
 
 ### CPU time
 
-Each ngspice run uses one thread. The times are wall times of single runs in the same CI run,
-with 8 cores shared by the parallel runs, so they are somewhat longer than CPU times.
+Each ngspice run uses one thread. The times are wall times of single runs in the CI run above,
+with 8 cores shared by the parallel runs and by ``make sweeps`` running beside it, so they are
+longer than CPU times.
 
 | bench | simulated time | seconds a run | runs in CI |
 |---|---|---|---|
-| pump | 5 us | 85 to 102 | 9 (3 corners, and 1.62 V at both temperature ends of each) |
-| sequence | 21 us | 394 to 419 | 3 |
-| idle | 4 us | 72 | 1 |
+| pump | 6 us | 152 to 193 | 9 (3 corners, and 1.62 V at both temperature ends of each) |
+| sequence | 21 us | 494 to 503 | 3 |
+| idle | 4 us | 107 | 1 |
 | detector | 22 us, detector alone | about 1 | 96 (temperature ends and 30 mismatch samples a corner) |
-| core | 3 us, extracted core alone | 17 to 22 | 6 (1.62 V at both temperature ends of each corner) |
+| model | five decks, 17 us in all, and Icarus | 165 to 173 (160 to 167 s of simulator CPU) | 3 |
+| core | 3 us, extracted core alone | 11 to 15 | 6, and 6 more for the flying-capacitor fault |
 | sequencer | Icarus | under 1 | 1 |
+| flow | OpenROAD flow, two cores | about 70, in ``make build`` | 1 |
 
-A whole ``bash .ci/run`` took 7.7 minutes of wall time and 39 CPU-minutes on 8 cores. No sequence
-run comes near 15 minutes, so the sequence bench is not split.
+A whole ``bash .ci/run`` took 10.4 minutes of wall time on 8 cores. No sequence run comes near
+15 minutes, so the sequence bench is not split.
 
 ## Commands
 
@@ -132,6 +148,8 @@ bash .ci/run
 bench at one corner. `make layout` draws the core into build/layout (``make build`` includes it),
 `make layout-png` renders doc/pump_core_layout.png, and `make crossings` runs each block's shortest
 bench at the corner crossings and writes doc/crossings.rst. The crossings are not run in CI.
+`make flow` takes the sequencer through the OpenROAD flow into build/flow (``make build`` includes
+it), and `make model CORNER=ss` fits the model at one corner and compares it with the transistors.
 `make sweeps` runs the load sweep, the detector's mismatch samples and the sequence trace outside
 CI and writes doc/sweeps.rst, and `make datasheet` plots them into doc/datasheet_*.png with gnuplot,
 which you install with `apt-get install -y gnuplot-nox`.
@@ -140,12 +158,14 @@ which you install with `apt-get install -y gnuplot-nox`.
 
 | bench | what it runs | figures |
 |---|---|---|
-| benches/pump.sp | supply ramp, enable at 1 us, 200 uA, to 5 us | vout, ripple_mv, wake_us, efficiency_pct over the last 20 cycles |
+| benches/pump.sp | supply ramp, enable at 1 us, 200 uA, to 6 us | vout, ripple_mv, wake_us, efficiency_pct over the last 20 cycles |
 | benches/sequence.sp | supply ramp with EN low, enable, 200 uA to 1 mA and back, 2 us clock pause, disable and re-enable, supply collapse and ramp with EN high, to 21 us | vout_final, vbulk_main_v, forward_v and rating_margin_v over every device |
 | benches/idle.sp | enabled with no load, to 4 us | supply_ua |
 | benches/detector.sp | power_good alone, VOUT 2.3 to 2.9 to 2.3 V | trip_rise_v, trip_fall_v |
 | benches/core.sp | extracted core alone with its kit capacitors, run state (blocked, VBULK on CBULK), 200 uA, to 3 us | vout, ripple_mv over the last 20 cycles |
-| tests/sequencer | Icarus self-checking bench and reset from unknown flop states | failures |
+| scripts/model.tcl | core at 100 uA, held and waking at 200 uA, detector and whole circuit at 200 uA (benches/model), fit, then the model with the sequencer in Icarus | vout_error_mv, fitted parameters, model and transistor VOUT, ripple and wake |
+| tests/sequencer | Icarus self-checking bench with the model in the loop, and reset from unknown flop states | failures |
+| flow/config.mk | stock OpenROAD flow on sky130hd, slow and fast corners, 5 % derate, read by scripts/flow_report.tcl | setup_slack_ns, hold_slack_ns, route_violations, logic_power_uw |
 
 The block benches benches/blocks/booster.sp, benches/blocks/supervisor.sp and
 benches/blocks/clock_driver.sp, with benches/detector.sp and benches/core.sp, run through
@@ -170,3 +190,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in signoff/pending, which lists every row, cell and fault of the specification that
 is not met or not built yet, each with its reason.
+
+The planted faults are a boost count one aux cycle short in the sequencer (caught by the
+sequencer bench), a divider tap moved in the detector (caught by the trip rows), both flying
+capacitors drawn at half their size (caught by core_vout in signoff/boapump_core.toml, and a
+higher fitted output resistance) and the VBULK well dropped from the drawn core (caught by DRC).
