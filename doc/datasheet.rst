@@ -436,7 +436,9 @@ These items are open, and signoff/pending lists the first two with their figures
   0.25 V, while VDD is below 90 % of its level. An illuminated photodiode holds VOUT above an unpowered
   VBULK (tt and ff), and after a short supply collapse booster nodes are still charged (ss).
 - A lasting load of 400 uA at ss, or of 700 uA at tt and ff, collapses VOUT, as the load sweep
-  above shows. The cause is not analysed yet (review case M8).
+  above shows. The fitted stroke charge of the model puts the ceiling near 300 uA at ss,
+  490 uA at tt and 700 uA at ff, which points to the transfer switches conducting in saturation
+  (review case M8).
 - The MAIN and MAINB clock gates are not timed by the flow (review case M6).
 - At ss the wake takes 2.92 us, 81 ns inside its 3 us limit.
 - The bulk booster's switches are natives in the grounded substrate, not nFETs in deep n-well as

@@ -428,8 +428,10 @@ Pump collapses above about 400 uA
   0.23 V, where the photodiode's diode carries the load. At ss the same happens at 400 uA
   (1.57 V). At tt and 700 uA VOUT falls at a steady 2.8 V/us from the step while VBULK stays at
   3.56 V, and PGOOD falls near 2.2 V. Started into the load, the pump does not come up at 700 uA
-  at any corner, nor at 400 uA at ss. The cause is not analysed and there is no fix yet (review
-  case M8).
+  at any corner, nor at 400 uA at ss. The model bench's fitted stroke charge (7.6, 12.3 and 17.5 pC
+  at ss, tt and ff, CI run of commit 541b513) over a half-period gives a ceiling of about 300, 490
+  and 700 uA, which matches the collapses and points to the transfer switches conducting in
+  saturation. There is no fix yet (review case M8).
 
 Probe lists regenerated under a running sequence run
   Twice the trace run failed in its post script ("no value for probe563 of xdut.xcd:across"),

@@ -241,7 +241,11 @@ none does yet.
        corner, nor at 400 uA at ss. A doubler with 20 pF at 20 MHz and the fitted output
        resistance should carry about 1 mA at 2 V or more.
      - moderate
-     - None yet, and the cause is not analysed. The datasheet rates the continuous load at 200 uA,
-       the specification's figure, and gives the sweep. The 1.5 us step to 1 mA of the sequence
-       bench recovers.
+     - None yet. The model bench's fitted stroke charge (7.6, 12.3 and 17.5 pC at ss, tt and ff)
+       over a 25 ns half-period gives a ceiling of about 300, 490 and 700 uA, which matches where
+       the sweep collapses. This points to the transfer switches ML2 and MR2 (g5v0d10v5, gate drive
+       only VDD less a thick-oxide threshold) conducting in saturation, so that each stroke moves a
+       nearly fixed charge whatever the output droop. No device-level run has confirmed it yet.
+       Wider transfer switches, or more gate drive, would raise the ceiling at a cost in switched
+       capacitance. The datasheet rates the continuous load at 200 uA, the specification's figure.
      - load sweep of ``make sweeps`` (doc/sweeps.rst), outside CI.
