@@ -289,7 +289,7 @@ overload  PGOOD falls in run              running      running      high      be
 From EN high, the synchroniser takes two clock cycles (100 ns) and the boost ten aux cycles
 (1.0 us), during which the booster lifts VBULK toward 2VDD and the hold switch keeps VOUT at VDD.
 The main clock then starts, and VOUT ramps to within 2 % of its final value in about 0.8 us at
-tt and 1.8 us at ss, at 200 uA. In run the booster refreshes VBULK for two of every 16 aux periods, which keeps VBULK above
+tt and 1.8 us at ss, at 200 uA (wake figures of the CI run of commit 541b513, extracted core). In run the booster refreshes VBULK for two of every 16 aux periods, which keeps VBULK above
 the peaks of the flying nodes. A re-enable, or a clock that resumes after the missing-clock
 detector fired, repeats the boost, so the hold switch returns VOUT to VDD before the main clock
 restarts.
@@ -376,7 +376,8 @@ cap_mim_m3_1     5.0 V across
    :alt: worst pFET forward voltage over the power-state sequence
 
 The plot shows the worst pFET junction at each time step of the sequence bench at tt, with the
-windows in which it is judged. Note that two items are open. Over the whole of each supply ramp
+windows in which it is judged (``make sweeps`` on commit 541b513, extracted core). Note that two
+items are open, both from the CI run of commit 541b513. Over the whole of each supply ramp
 the forward voltage reaches 0.42 to 0.52 V, while VDD is below 90 % of its level, because the
 illuminated photodiode holds VOUT above an unpowered VBULK. At ff, where VDD is the 1.98 V rating
 of the 1.8 V class, the edges of the kit cells at the sequencer's outputs overshoot it by up to
