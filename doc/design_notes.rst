@@ -439,6 +439,77 @@ Probe lists regenerated under a running sequence run
   so the deck had the old measure lines and junctions.tcl read the new table. Each datasheet run
   now records a digest of its sources when it starts.
 
+Current ceiling and wake
+------------------------
+
+These come from the ceiling bench (benches/blocks/ceiling.sp, through benches/blocks.toml: the
+core from its extracted layout with VOUT held by a source at 2.0, 2.4 and 2.8 V) and from the pump
+bench (benches/pump.sp, extracted core, every other block on its schematic), each at one corner.
+
+Threshold read at the first time point
+  The first ceiling run (ceiling_ss) printed a threshold of 2 uV for the lone pFETs that measure
+  ML2's threshold: the measure found their 2 uA at 0 s, where the run starts from zero node
+  voltages and the gate capacitance charges. The measures now start at 0.2 us (ceiling_ss2).
+
+The pump's current is capped by ML2's threshold (review case N2)
+  In run ceiling_ss2 (ss, 1.62 V, -20 C, cap high, ML1 and MR1 at 12 um, the main drivers at
+  4/12 and 16/48 um) the core delivered 347, 332 and 271 uA at 2.0, 2.4 and 2.8 V. In the last
+  stroke at 2.8 V BL rose to 3.037 V and fell to 2.851 V, while BR, ML2's gate, sat at 1.560 V and
+  VBULK at 3.172 V, so ML2 ran at 0.321 V of body bias. The lone pFETs of ML2's kind gave a
+  threshold of 1.131 V at 0 V and 1.236 V at 0.4 V of body bias, 1.215 V at the stroke's. BL thus
+  stopped 1.291 V above BR, 76 mV above BR plus the threshold, with 22 uA still flowing at the end
+  of the half-period: each stroke ends when ML2 runs out of gate drive, not when CL has shared its
+  charge, and a stroke moves at most C(VDD - |Vtp|). Over the two strokes of a 20 MHz period that
+  is 2fC(VDD - |Vtp|). With the capacitance of a lone CL measured at the corner (22.4 pF) the
+  equation gives 361 uA against the 361 uA delivered at 2.0 V in run ceiling_ss_a2 (drivers at
+  6/18 and 24/72 um). At 2.8 V BL can no longer fall to BR plus a threshold before it meets VOUT,
+  so the current falls off toward the settled level. The equation sets the wake at ss, because at
+  200 uA of load only the rest, about 90 to 150 uA, charges COUT.
+
+Wake at ss with low passives 4.12 us (review case N5)
+  With res and cap low at ss, CL and CR are about 11 % smaller, the ceiling falls by as much, and
+  the net current into COUT by about three times as much. Three changes were tried against the
+  pump bench at ss (signoff/boapump.toml) and at ss_passives_low (benches/blocks.toml); the last
+  column is the efficiency at tt.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 6 40 14 14 12
+
+     * - attempt
+       - change
+       - ss wake, VOUT
+       - ss_passives_low wake, VOUT
+       - tt efficiency
+     * - 0
+       - ML1 and MR1 at 40 um, main drivers at 4/12 and 16/48 um (CI run of commit 541b513, and a
+         design run of the pump bench on commit 03654be for ss_passives_low)
+       - 2.919 us, 2.945 V
+       - 4.12 us
+       - 70.3 %
+     * - 1
+       - ML1 and MR1 at 12 um (runs pump_ss_w12, pump_sspl_w12, pump_tt_w12)
+       - 2.568 us, 2.922 V
+       - 3.017 us, 2.858 V
+       - 71.4 %
+     * - 2
+       - attempt 1, and the main drivers at 6/18 and 24/72 um (runs pump_ss_a2, pump_sspl_a2,
+         pump_tt_a2)
+       - 2.468 us, 2.930 V
+       - 2.817 us, 2.867 V
+       - 70.8 %
+
+  The precharge width was chosen from a sweep of the core alone with VOUT held at 2.4 V at ss on
+  its schematic: 292, 320, 332 and 327 uA at 40, 20, 12 and 8 um. Its run folders were lost when
+  the machine restarted, so only these figures remain. The likely reason is that a narrower
+  native recharges the low node more slowly, which keeps the transfer pFET's gate low for longer
+  in the stroke (BR still sits 60 mV below VDD at the end of the stroke in run ceiling_ss2); at
+  8 um the current falls again. On the ceiling bench at ss_passives_low on the schematic, the wider
+  drivers raised the current from 297 to 308 uA at 2.0 V and from 237 to 242 uA at 2.8 V (runs
+  ceil_sspl_base and ceil_sspl_w72): the plate held high droops less under a stroke's current.
+  Attempt 2 meets 2.7 us at ss and 3 us at ss_passives_low, and every row of the pump bench at tt
+  and ss; the drawn core passed DRC and LVS again (run core_signoff_a2, 14669 um2).
+
 Attempts on the forward voltage and rating rows
 -----------------------------------------------
 

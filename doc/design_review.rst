@@ -8,7 +8,7 @@ cases D1 and D2. The first whole circuit was then reviewed from its netlists and
 its sequence bench, which added the cases L1 to L8. The cases M1 to M5 were found while L1 to L8
 were repaired, M6 to M8 while the model, the sequencer's flow and the datasheet's sweeps were
 built, and M5 records where the design now departs from the specification's description
-of the booster. The last column names the run or test that now covers each case, or says why
+of the booster. A review of the drawn core, the model and the flow added N2 to N7. The last column names the run or test that now covers each case, or says why
 none does yet.
 
 .. list-table::
@@ -249,3 +249,64 @@ none does yet.
        Wider transfer switches, or more gate drive, would raise the ceiling at a cost in switched
        capacitance. The datasheet rates the continuous load at 200 uA, the specification's figure.
      - load sweep of ``make sweeps`` (doc/sweeps.rst), outside CI.
+   * - N2
+     - Each stroke ends when the lifted node falls to one threshold of ML2 above the other node, so
+       the pump carries at most about 2fC(VDD - |Vtp|) whatever the switch width. At ss that is
+       about 300 uA, only about 100 uA of it charges COUT at 200 uA of load, and the wake had 81 ns
+       to spare (2.92 us).
+     - serious
+     - Confirmed on the ceiling bench (benches/blocks/ceiling.sp): at ss BL stops 1.29 V above BR
+       against a threshold of 1.22 V at the stroke's body bias, and the equation gives 361 uA
+       against 361 uA delivered (doc/design_notes.rst, Current ceiling and wake). ML1 and MR1 went
+       from 40 to 12 um and the main drivers from 4/12 and 16/48 to 6/18 and 24/72 um, which took
+       the wake at ss to 2.47 us in design runs. The datasheet gives the ceiling per corner.
+     - wake row at every corner, the ceiling bench at the corners and crossings (``make
+       crossings``).
+   * - N3
+     - At ff the least rating margins of the sequence bench are the routed sequencer's kit cells
+       and also the project's own stages: the main drivers' last stage and the shifter input
+       stages, about 2.02 to 2.05 V against 1.98 V.
+     - moderate
+     - The ratings row carries its three attempts as out of reach. The own_ratings row of
+       signoff/boapump.toml holds the least margin over the devices of ip/, the sequencer's kit
+       cells left out, at 0 or more. The attempts on the stages that miss it are in
+       doc/design_notes.rst, and what is still missed stands in signoff/pending.
+     - own_ratings and ratings rows on the sequence bench at every corner.
+   * - N4
+     - The planted half-size flying capacitors failed only core_vout, and the model bench stopped
+       on the faulted copy because the whole circuit had not settled, so the model's higher output
+       resistance was seen only by hand.
+     - moderate
+     - The model bench prints its fitted line (gain, output resistance and VOUT at 1.62 V and
+       200 uA on that line) before anything that needs a settled run. The fault
+       flying_cap_half_model fails the model_low_supply row, at least 2.75 V on the fitted line.
+     - [[fault]] flying_cap_half_model in signoff/boapump.toml, in CI.
+   * - N5
+     - At ss with res and cap low the wake was 4.12 us against 3.0 us, and the pump bench's
+       window had not settled, because CL and CR are about 11 % smaller there and the net current
+       into COUT falls about three times as much.
+     - serious
+     - The changes of N2, in two recorded attempts, took the wake there to 2.82 us in a design run
+       (doc/design_notes.rst). The pump bench now runs at every crossing with its rows.
+     - pump_wake, pump_vout and pump_ripple rows of benches/blocks.toml at every crossing (``make
+       crossings``).
+   * - N6
+     - PGOOD rose to VDD for about 100 ns at ss and 25 ns at tt in each supply ramp with EN low,
+       while the comparator's output stage ran before its bias existed.
+     - serious
+     - The output inverter is gated by EN and RSTB: while either is low a pull-down holds PGOOD
+       low and the pull-up stack is cut, from the first volts of a ramp on. The comparator's sink
+       is cut while DECISION is low. The sequence bench prints the time PGOOD is high while EN or
+       RSTB is low and the delay from VOUT crossing the falling trip to PGOOD falling.
+     - pgood_disabled row on the sequence bench at every corner, power_good_disabled row on the
+       power-good block bench at every crossing.
+   * - N7
+     - At ss the 1 mA step took VOUT to 0.16 V and PGOOD came back only at 19.4 us, so the clock
+       pause, the disable and the re-enable did not start from run.
+     - serious
+     - The bench leaves each change time to return to run at ss and prints PGOOD's level just
+       before the load step, the clock pause, the disable and the supply collapse, each held at 1
+       by a row of the project's own. It also prints VOUT's least level in the step and the time
+       to PGOOD after it. The datasheet states what a load above the ceiling does.
+     - step_from_run, pause_from_run, disable_from_run and collapse_from_run rows on the sequence
+       bench at every corner.

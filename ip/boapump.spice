@@ -12,7 +12,7 @@
 * sequencing
 xsup CLK RSTB VDD VSS supervisor
 xseq CLK EN RSTB PGOOD MAIN MAINB AUX AUXB AUXD AUXEN BLOCK HOLD VDD VSS sequencer
-xpg VOUT VREF PGOOD VDD VSS power_good
+xpg VOUT VREF EN RSTB PGOOD VDD VSS power_good
 
 * clock front stages
 xfm MAIN MAINF VDD VSS clock_driver

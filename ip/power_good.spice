@@ -1,5 +1,5 @@
 * power-good detector
-.subckt power_good VOUT VREF PGOOD VDD VSS
+.subckt power_good VOUT VREF EN RSTB PGOOD VDD VSS
 
 * divide VOUT by 26/12
 * Every unit is the same strip, so the ratio holds over process and temperature.
@@ -54,11 +54,33 @@ xmout DECISION MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd
 
 * amplify the decision
 xmstage DETECT DECISION VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, so DECISION stays light and slews fast
-xmsink DETECT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half of xmbias, 0.5 uA
+xmsink SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half of xmbias, 0.5 uA
+* Cut the sink while DECISION is low. Without bias the sink outlasts xmstage below about 0.9 V of
+* supply and reads power-good, in each ramp and collapse. At the trip DECISION is far above the
+* threshold of xmcut, so the trip does not move.
+xmcut DETECT DECISION SINK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, passes 0.5 uA with 0.3 V of overdrive and adds under 1 fF to DECISION
+
+* hold off while disabled or in reset
+* OFF is VDD whenever EN or RSTB is low. With either input low its pull-up has the whole supply as
+* gate drive and its nFET stack has none, so OFF follows VDD up from 0 V before any bias exists.
+xmoffn1 OFF EN OFFN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, OFF drives two gates
+xmoffn2 OFFN RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xmoffp1 OFF EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, each alone lifts OFF
+xmoffp2 OFF RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * drive PGOOD
-xmpn PGOOD DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; one buf_2 input, 5 fF of wire and xcspeed
-xmpp PGOOD DETECT VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; twice the nFET
+* A high OFF turns on xmpoff and cuts the pull-up stack, so PGOOD is held low without a fight
+* whatever DETECT does while the comparator has no bias.
+xmpn PGOOD DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, so its overlap kicks DETECT little when xmpoff pulls PGOOD down
+xmpoff PGOOD OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; matches xmpn
+* xmpp sits next to VDD, so that PGOOD's fall when OFF rises reaches DETECT only through the small
+* overlap of xmpn. With xmpp's drain on PGOOD that fall kicked DETECT, held low only by the sink,
+* 0.18 V below VSS at ff.
+xmpp PULLUP DETECT VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; two in series act as the 1.3 um pull-up of one
+xmpoffp PGOOD OFF PULLUP VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; matches xmpp
+
+* 20 fF on DETECT, which divides what is left of that kick
+xcdetect DETECT VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * drive the bypass gate
 xmgn BYPASSB PGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, 20 fF of gate
@@ -103,5 +125,9 @@ ctail TAIL VSS 3f
 cmirror MIRROR VSS 3f
 cdecision DECISION VSS 3f
 cdetect DETECT VSS 3f
+csink SINK VSS 1f
 cbypassb BYPASSB VSS 4f
+coff OFF VSS 3f
+coffn OFFN VSS 1f
+cpullup PULLUP VSS 1f
 .ends power_good

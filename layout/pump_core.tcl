@@ -47,6 +47,16 @@ proc mos {name gen w l nf d g s} {
     lappend ::row($::current,$::section) $name
     set ::dev($name) [list mos sky130_fd_pr__$gen [list w [expr {double($w)/$nf}] l $l nf $nf] [list d $d g $g s $s]]
 }
+# Right-hand device with its own total width
+# It keeps the fingers and length of its left-hand device, and so its contact columns and the
+# mirrored wiring.
+proc twin {name w} {
+    set rname [string map $::mirror_names $name]
+    lassign $::dev($name) kind gen params
+    dict set params w [expr {double($w) / [dict get $params nf]}]
+    set ::dev($rname) [list $kind $gen $params {}]
+    set ::twin_of($rname) $name
+}
 proc mim {name w l top bottom} {
     lappend ::row($::current,$::section) $name
     set ::dev($name) [list mim sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] [list top $top bottom $bottom]]
@@ -72,7 +82,7 @@ mos shp1 pfet_g5v0d10v5 0.5 1   1   HOLDB HSHL  VBULK
 
 row native up {}
 mirrored
-mos ml1  nfet_05v0_nvt  40  0.9 4   VDD   BR    BL
+mos ml1  nfet_05v0_nvt  12  0.9 4   VDD   BR    BL
 mos mlr  nfet_05v0_nvt  4   0.9 1   VDD   HOLDH BL
 centre
 mim sbc1 3.2 3.2 BSCB VSS
@@ -90,33 +100,39 @@ mim shc1 3.2 3.2 HOLDB VSS
 
 row logic down {}
 mirrored
-mos dl1n nfet_01v8      4   0.15 1  DL    MAINF VSS
-mos dl2n nfet_01v8      16  0.15 2  PHL   DL    VSS
+mos dl1n nfet_01v8      6   0.15 1  DL    MAINF VSS
+twin dl1n 3
+mos dl2n nfet_01v8      24  0.15 3  PHL   DL    VSS
 centre
+new_well
 mim sbc3 3.2 3.2 BSBI VSS
-mos sbin nfet_01v8      1   0.15 1  BSBI  BLOCK VSS
-mos da1n nfet_01v8      1   0.15 1  DA    AUXF  VSS
-mos da2n nfet_01v8      4   0.15 1  PHA   DA    VSS
-mos db1n nfet_01v8      1   0.15 1  DB    AUXBF VSS
-mos db2n nfet_01v8      4   0.15 1  PHAB  DB    VSS
-mos dd1n nfet_01v8      1   0.15 1  DD    AUXDF VSS
-mos dd2n nfet_01v8      4   0.15 1  PHD   DD    VSS
-mos shin nfet_01v8      1   0.15 1  HSHI  HOLD  VSS
+mos sbin nfet_g5v0d10v5 2   0.5  1  BSBI  BLOCK VSS
+mos da1n nfet_g5v0d10v5 3   0.5  1  DA    AUXF  VSS
+mos da2n nfet_g5v0d10v5 12  0.5  3  PHA   DA    VSS
+mos db1n nfet_g5v0d10v5 3   0.5  1  DB    AUXBF VSS
+mos db2n nfet_g5v0d10v5 12  0.5  3  PHAB  DB    VSS
+mos dd1n nfet_g5v0d10v5 3   0.5  1  DD    AUXDF VSS
+mos dd2n nfet_g5v0d10v5 12  0.5  3  PHD   DD    VSS
+mos shin nfet_g5v0d10v5 2   0.5  1  HSHI  HOLD  VSS
 mim shc3 5 2 HSHI VSS
+new_well
 
 row drivers up VDD
 mirrored
-mos dl1p pfet_01v8      12  0.15 2  DL    MAINF VDD
-mos dl2p pfet_01v8      48  0.15 6  PHL   DL    VDD
+mos dl1p pfet_01v8      18  0.15 2  DL    MAINF VDD
+twin dl1p 4
+mos dl2p pfet_01v8      72  0.15 9  PHL   DL    VDD
 centre
-mos sbip pfet_01v8      2   0.15 1  BSBI  BLOCK VDD
-mos da1p pfet_01v8      3   0.15 1  DA    AUXF  VDD
-mos da2p pfet_01v8      12  0.15 2  PHA   DA    VDD
-mos db1p pfet_01v8      3   0.15 1  DB    AUXBF VDD
-mos db2p pfet_01v8      12  0.15 2  PHAB  DB    VDD
-mos dd1p pfet_01v8      3   0.15 1  DD    AUXDF VDD
-mos dd2p pfet_01v8      12  0.15 2  PHD   DD    VDD
-mos ship pfet_01v8      2   0.15 1  HSHI  HOLD  VDD
+new_well
+mos sbip pfet_g5v0d10v5 4   0.5  1  BSBI  BLOCK VDD
+mos da1p pfet_g5v0d10v5 9   0.5  2  DA    AUXF  VDD
+mos da2p pfet_g5v0d10v5 36  0.5  6  PHA   DA    VDD
+mos db1p pfet_g5v0d10v5 9   0.5  2  DB    AUXBF VDD
+mos db2p pfet_g5v0d10v5 36  0.5  6  PHAB  DB    VDD
+mos dd1p pfet_g5v0d10v5 9   0.5  2  DD    AUXDF VDD
+mos dd2p pfet_g5v0d10v5 36  0.5  6  PHD   DD    VDD
+mos ship pfet_g5v0d10v5 4   0.5  1  HSHI  HOLD  VDD
+new_well
 
 # Port order of the schematic
 set ports {VDD VSS VOUT VBULK BL BR PHL PHR PHA PHAB PHD MAINF MAINBF AUXF AUXBF AUXDF BLOCK HOLD}
@@ -163,6 +179,11 @@ proc generate {gen params} {
     set params [magic::gencell_defaults $gen sky130 $params]
     set params [sky130::${gen}_check $params]
     set cell [magic::gencell_makecell sky130::$gen {*}$params]
+
+    # Magic names a generated cell by a short hash of its parameters, and two parameter sets can
+    # share a name, the second then drawn over the first. Stop rather than draw a wrong device.
+    if {[info exists ::cell_key($cell)]} {error "pump_core: $key and $::cell_key($cell) share the cell $cell"}
+    set ::cell_key($cell) $key
     writeall force $cell
     load $cell
     select top cell
@@ -217,6 +238,7 @@ foreach name [array names dev] {
 
 # Width of a drop from a device terminal
 proc drop_width {name net} {
+    if {[info exists ::twin_of($name)]} {set name $::twin_of($name)}
     lassign $::dev($name) kind gen params
     if {$kind eq "mos" && $net in $::power && [dict get $params w] * [dict get $params nf] >= 16} {
         return $::wide
@@ -299,8 +321,12 @@ foreach r $rows {
         set cursor [expr {$x + $s1 - $gap}]
         set rname [string map $mirror_names $name]
         lassign $dev($name) kind gen params nets
+        if {[info exists twin_of($rname)]} {
+            set params [lindex $dev($rname) 2]
+        } else {
+            foreach key [array names geo $name,*] {set geo($rname,[lindex [split $key ,] 1]) $geo($key)}
+        }
         set dev($rname) [list $kind $gen $params [dict map {t n} $nets {string map $mirror_nets $n}]]
-        foreach key [array names geo $name,*] {set geo($rname,[lindex [split $key ,] 1]) $geo($key)}
         set place($rname) [list [expr {-$x}] -1]
         set row($r,devices) [concat [list $name $rname] $row($r,devices)]
     }

@@ -8,9 +8,12 @@ CROSSINGS_CORNERS := ss ff_low_supply ss_passives_low ff_passives_high
 # Blocks with their shortest benches, as block:bench:deck
 CROSSINGS_BLOCKS := bulk_booster:booster:benches/blocks/booster.sp \
 	power_good:detector:benches/detector.sp \
+	power_good:power_good:benches/blocks/power_good.sp \
 	pump_core:core:benches/core.sp \
+	pump_core:ceiling:benches/blocks/ceiling.sp \
 	supervisor:supervisor:benches/blocks/supervisor.sp \
-	clock_driver:clock_driver:benches/blocks/clock_driver.sp
+	clock_driver:clock_driver:benches/blocks/clock_driver.sp \
+	boapump:pump:benches/pump.sp
 
 crossings_field = $(word $(2),$(subst :, ,$(1)))
 CROSSINGS_BENCHES := $(foreach block,$(CROSSINGS_BLOCKS),$(if $(wildcard $(call crossings_field,$(block),3)),$(call crossings_field,$(block),2)))

@@ -3,7 +3,10 @@
 #
 # Usage: tclsh scripts/junctions.tcl CHECKS.tsv PROBES.txt
 
-namespace eval junctions {}
+namespace eval junctions {
+    # The sequencer's cells come from the kit's library and its routed netlist.
+    variable foreign {xdut.xseq}
+}
 
 # Read "probeN = value" lines, with WINDOW_probeN and WINDOW_open_us, into a dict
 proc junctions::read_probes {path} {
@@ -127,6 +130,36 @@ proc junctions::evaluate {checks values} {
     return [list $forward $forward_name $margin $margin_name]
 }
 
+# Tell whether a check's device is the project's own, not a kit cell of the sequencer
+proc junctions::own_device {name} {
+    if {![regexp {^([a-z][\w.]*):\w+$} $name -> device]} { error "can't tell the device of the check '$name'" }
+    foreach foreign $junctions::foreign {
+        if {$device eq $foreign || [string match $foreign.* $device]} { return 0 }
+    }
+    return 1
+}
+
+# Least rating margin over the project's own devices: {margin name}
+proc junctions::evaluate_own {checks values} {
+    set margin 1e9
+    set margin_name ""
+    foreach check $checks {
+        lassign $check name kind limit ids
+        if {![own_device $name]} continue
+        set peak -1e9
+        foreach id $ids {
+            if {![dict exists $values $id]} { error "no value for $id of $name" }
+            set peak [expr {max($peak, [dict get $values $id])}]
+        }
+        if {$margin_name eq "" || $limit - $peak < $margin} {
+            set margin [expr {$limit - $peak}]
+            set margin_name "$name ($kind)"
+        }
+    }
+    if {$margin_name eq ""} { error "no device of the project's own among the checks" }
+    return [list $margin $margin_name]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh scripts/junctions.tcl CHECKS.tsv PROBES.txt"
@@ -138,6 +171,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set windows [junctions::read_windows $table]
         set values [junctions::read_probes $probes]
         lassign [junctions::evaluate $checks $values] forward forward_name margin margin_name
+        lassign [junctions::evaluate_own $checks $values] own_margin own_name
 
         # Evaluate every extra window before printing anything
         set stray [junctions::stray_windows $values $windows]
@@ -149,8 +183,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
         puts "worst forward junction: $forward_name"
         puts "least rating margin: $margin_name"
+        puts "least own rating margin: $own_name"
         puts [format "forward_v = %.4f" $forward]
         puts [format "rating_margin_v = %.4f" $margin]
+        puts [format "own_rating_margin_v = %.4f" $own_margin]
         foreach {window result} $results {
             lassign $result peak name open
             puts "worst $window forward junction: $name"

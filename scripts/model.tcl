@@ -28,6 +28,9 @@ namespace eval model {
 
     # Largest change between the two halves of a settled core window
     variable settled_drift 3e-3
+
+    # Lowest supply of the specification, where VOUT must reach 2.75 V at 200 uA
+    variable low_supply 1.62
 }
 
 # Read one setting that signoff gives
@@ -139,13 +142,16 @@ proc model::children_cpu {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
 }
 
-# Settled level and ripple of a record over a window, which must have stopped moving
+# Settled level, ripple and drift of a record over a window
+# The drift is the change between the window's two halves, and the window counts as settled while
+# it stays within the given limit. An unsettled window is still measured, so that a pump too weak
+# to settle shows up in the fitted figures rather than as a stopped bench.
 proc model::settled_figures {rows window drift} {
     lassign $window from to
     set middle [expr {0.5 * ($from + $to)}]
     set change [expr {[mean $rows 1 $middle $to] - [mean $rows 1 $from $middle]}]
-    if {abs($change) > $drift} { error [format "VOUT still moves by %.1f mV over its settled window" [expr {$change * 1e3}]] }
-    return [dict create vout [mean $rows 1 $from $to] ripple [peak_to_peak $rows 1 $from $to]]
+    return [dict create vout [mean $rows 1 $from $to] ripple [peak_to_peak $rows 1 $from $to] \
+        drift $change settled [expr {abs($change) <= $drift}]]
 }
 
 # Half-period means of a wake from the first stroke to its settled window
@@ -182,6 +188,7 @@ proc model::main {root} {
     variable settle_band
     variable settled_drift
     variable pump_window
+    variable low_supply
 
     set dir [setting SIGNOFF_DIR]
     set header [setting SIGNOFF_HEADER]
@@ -233,15 +240,34 @@ proc model::main {root} {
         file rename -force $record $name.data
     }
 
-    # Fit the line and the ripple from the settled ends of both core runs
+    # Fit the line and the ripple from the ends of both core runs
     set light [settled_figures [read_samples core.data 2] $core_window $settled_drift]
     set rows [read_samples wake.data 2]
     set wake [settled_figures $rows $wake_window $settled_drift]
+    set held [settled_figures [read_samples hold.data 2] $hold_window $settled_drift]
     set line [fit_line $light_load [dict get $light vout] $load [dict get $wake vout] $vdd]
     set ripple [fit_ripple $light_load [dict get $light ripple] $load [dict get $wake ripple]]
+    set low_vout [line_vout $line $low_supply $load]
+
+    # Print the line before anything that needs a settled wake
+    puts [format "core_vout_%dua = %.4f" [expr {round($light_load * 1e6)}] [dict get $light vout]]
+    puts [format "core_vout_%dua = %.4f" [expr {round($load * 1e6)}] [dict get $wake vout]]
+    foreach {name figures} [list core $light wake $wake hold $held] {
+        puts [format "%s_drift_mv = %.2f" $name [expr {[dict get $figures drift] * 1000.0}]]
+    }
+    set settled [expr {[dict get $light settled] && [dict get $wake settled] && [dict get $held settled]}]
+    puts "core_runs_settled = $settled"
+    puts [format "model_gain = %.5f" [dict get $line gain]]
+    puts [format "model_rout_ohm = %.1f" [dict get $line rout]]
+    puts [format "model_vout_low_supply_v = %.4f" $low_vout]
+    puts [format "model_ripple_zero_mv = %.2f" [expr {[dict get $ripple zero] * 1000.0}]]
+    puts [format "model_ripple_slope_mv_per_ma = %.2f" [dict get $ripple slope]]
+    if {!$settled} {
+        puts "model: a core run has not settled, so the hold, the ramp and the model run are left out"
+        return
+    }
 
     # Fit the hold switch, the stroke's charge and the ramp factor from the hold and the wake
-    set held [settled_figures [read_samples hold.data 2] $hold_window $settled_drift]
     set hold_resistance [fit_hold $vdd [dict get $held vout] $load]
     set ramp [ramp_fit [wake_means $rows $wake_window] [dict get $wake vout] $settle_band]
     set factor [dict get $ramp factor]
@@ -269,12 +295,6 @@ proc model::main {root} {
     set model [output_figures [read_samples model.data 3]]
     set error_mv [expr {abs([dict get $model vout] - [dict get $transistor vout]) * 1000.0}]
 
-    puts [format "core_vout_%dua = %.4f" [expr {round($light_load * 1e6)}] [dict get $light vout]]
-    puts [format "core_vout_%dua = %.4f" [expr {round($load * 1e6)}] [dict get $wake vout]]
-    puts [format "model_gain = %.5f" [dict get $line gain]]
-    puts [format "model_rout_ohm = %.1f" [dict get $line rout]]
-    puts [format "model_ripple_zero_mv = %.2f" [expr {[dict get $ripple zero] * 1000.0}]]
-    puts [format "model_ripple_slope_mv_per_ma = %.2f" [dict get $ripple slope]]
     puts [format "model_ramp_factor = %.4f" $factor]
     puts [format "model_stroke_charge_pc = %.3f" [expr {$charge * 1e12}]]
     puts [format "model_hold_resistance_ohm = %.1f" $hold_resistance]

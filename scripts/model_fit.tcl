@@ -13,6 +13,11 @@ proc model::fit_line {load1 vout1 load2 vout2 vdd} {
     return [dict create gain $gain rout $rout]
 }
 
+# Model VOUT on the fitted line at another supply and load
+proc model::line_vout {line vdd load} {
+    return [expr {[dict get $line gain] * 2.0 * $vdd - $load * [dict get $line rout]}]
+}
+
 # Ripple at no load and its slope with the load, in volts and volts per ampere
 proc model::fit_ripple {load1 ripple1 load2 ripple2} {
     if {$load1 == $load2} { error "both runs have the load $load1" }

@@ -73,8 +73,10 @@ test junctions-windows-script {the script prints the judged figures as before an
     exec tclsh $script $cases/junctions_windows.tsv $cases/junctions_windows.txt
 } -result {worst forward junction: xdut.xcore.xml2:db
 least rating margin: xdut.xcore.xml2:db (pforward)
+least own rating margin: xdut.xcore.xml2:db (pforward)
 forward_v = 0.1200
 rating_margin_v = 0.1300
+own_rating_margin_v = 0.1300
 worst ramp forward junction: xdut.xcore.xmr2:db
 ramp window open for 2.000 us
 ramp_forward_v = 0.3400
@@ -135,5 +137,60 @@ test junctions-window-empty {a window that never opens fails} -body {
 test junctions-window-stray {window values that the table does not declare are found} -body {
     junctions::stray_windows [dict create probe0 0.1 ramp_probe0 0.1 ramp_open_us 1 load_probe0 0.2] {ramp run}
 } -result {load}
+
+# Rating margin of the project's own devices, the sequencer's kit cells left out
+test junctions-own-known {a known table gives the least margin over its own devices} -body {
+    set checks [junctions::read_checks $cases/junctions_own.tsv]
+    set values [junctions::read_probes $cases/junctions_own.txt]
+    lassign [junctions::evaluate_own $checks $values] margin name
+    list [format %.3f $margin] $name [format %.3f [lindex [junctions::evaluate $checks $values] 2]]
+} -result {-0.065 {xdut.xcore.xdl2n:gd (gate)} -0.122}
+
+test junctions-own-script {the script prints the own figure beside the figures it printed before} -body {
+    exec tclsh $script $cases/junctions_own.tsv $cases/junctions_own.txt
+} -result {worst forward junction: xdut.xcore.xml2:db
+least rating margin: xdut.xseq.xq_mainb:x (supply)
+least own rating margin: xdut.xcore.xdl2n:gd (gate)
+forward_v = 0.1200
+rating_margin_v = -0.1220
+own_rating_margin_v = -0.0650}
+
+test junctions-own-order {the least own margin wins in either order} -body {
+    set first [list {xdut.xseq.x1:x supply 1.98 probe0} {xdut.xcore.xa:ds ds 1.98 probe1} \
+        {xdut.xcore.xb:gd gate 1.98 {probe2 probe3}} {xdut.xcore.xc:db pforward 0.25 probe4}]
+    set second [lreverse $first]
+    set values [dict create probe0 2.5 probe1 2.0 probe2 -1.0 probe3 2.03 probe4 0.1]
+    lmap checks [list $first $second] {
+        lassign [junctions::evaluate_own $checks $values] margin name
+        list [format %.3f $margin] $name
+    }
+} -result {{-0.050 {xdut.xcore.xb:gd (gate)}} {-0.050 {xdut.xcore.xb:gd (gate)}}}
+
+test junctions-own-positive {a margin above zero is kept with its sign} -body {
+    lindex [junctions::evaluate_own [list {xdut.xcore.xa:ds ds 1.98 probe0}] [dict create probe0 1.5]] 0
+} -result 0.48
+
+test junctions-own-prefix {only devices under the sequencer instance are left out} -body {
+    lmap name {xdut.xseq:x xdut.xseq.xq_main:x xdut.xseqbuf.xn:ds xdut.xcore.xseq:gd xdut.xsup.xmpd:gs} {
+        junctions::own_device $name
+    }
+} -result {0 0 1 1 1}
+
+test junctions-own-none {a table without a device of the project's own fails} -body {
+    set checks [junctions::read_checks $cases/junctions_own_none.tsv]
+    junctions::evaluate_own $checks [junctions::read_probes $cases/junctions_own.txt]
+} -returnCodes error -result {no device of the project's own among the checks}
+
+test junctions-own-none-script {the script fails and prints no figure without an own device} -body {
+    list [catch {exec tclsh $script $cases/junctions_own_none.tsv $cases/junctions_own.txt} output] $output
+} -result {1 {junctions: no device of the project's own among the checks}}
+
+test junctions-own-garbled {a check that names no device fails} -body {
+    list [catch {exec tclsh $script $cases/junctions_own_garbled.tsv $cases/junctions_own.txt} output] $output
+} -result {1 {junctions: can't tell the device of the check 'xdut.xcore.xdl2n gd'}}
+
+test junctions-own-missing-value {an own check without its probe value fails} -body {
+    junctions::evaluate_own [list {xdut.xcore.xa:ds ds 1.98 probe9}] [dict create probe0 0.1]
+} -returnCodes error -result {no value for probe9 of xdut.xcore.xa:ds}
 
 cleanupTests

@@ -149,6 +149,15 @@ test model-line-same-load {two runs at one load fail} -body {
     model::fit_line 200e-6 3.0 200e-6 2.9 1.8
 } -returnCodes error -match glob -result {both runs have the load*}
 
+test model-line-vout {the fitted line gives VOUT at another supply and load} -body {
+    format %.4f [model::line_vout [dict create gain 0.98 rout 1200.0] 1.62 200e-6]
+} -result 2.9352
+
+test model-line-vout-resistance {twice the output resistance takes twice the drop} -body {
+    set line [dict create gain 1.0 rout 2400.0]
+    format %.4f [expr {3.24 - [model::line_vout $line 1.62 200e-6]}]
+} -result 0.4800
+
 test model-ripple-known {a ripple of known zero and slope, in either order} -body {
     set first [model::fit_ripple 100e-6 0.015 300e-6 0.035]
     set second [model::fit_ripple 300e-6 0.035 100e-6 0.015]
@@ -216,10 +225,22 @@ test model-settled-known {a settled record gives its level and swing} -body {
     list [format %.4f [dict get $figures vout]] [format %.4f [dict get $figures ripple]]
 } -result {3.0000 0.0200}
 
-test model-settled-moving {a record still rising over its window fails} -body {
+test model-settled-moving {a 1.2 V exponential of 1 us rises 83 mV between the halves of 1.5 to 2.5 us and is unsettled} -body {
     set rows [exponential 1.8 3.0 1.0e-6 0 2500]
-    model::settled_figures $rows {1.5e-6 2.5e-6} 3e-3
-} -returnCodes error -match glob -result {VOUT still moves by*}
+    set figures [model::settled_figures $rows {1.5e-6 2.5e-6} 3e-3]
+    list [dict get $figures settled] [format %.3f [dict get $figures drift]]
+} -result {0 0.083}
+
+test model-settled-falling {a record falling over its window is unsettled with a negative drift} -body {
+    set rows [exponential 3.0 1.8 1.0e-6 0 2500]
+    set figures [model::settled_figures $rows {1.5e-6 2.5e-6} 3e-3]
+    list [dict get $figures settled] [format %.3f [dict get $figures drift]]
+} -result {0 -0.083}
+
+test model-settled-flag {a settled record is marked settled} -body {
+    set rows [stepped_ramp 3.0 3.0 0.5 0.02 80]
+    dict get [model::settled_figures $rows {1.0e-6 2.0e-6} 3e-3] settled
+} -result 1
 
 # Deck writing
 test model-top-known {the given cells' includes are dropped and the others inlined with the root} -body {

@@ -100,7 +100,7 @@ test probes-windows-signals {known signals give their peak under each window} -b
         if {[regexp {^(\S+) window open for (\S+) us$} $line -> window open]} { lappend figures "$window open" [format %.2f $open] }
     }
     set figures
-} -result {junction xdut.xm1:sb forward_v 0.900 rating_margin_v -0.650 {ramp junction} xdut.xm1:sb {ramp open} 1.00 ramp_forward_v 0.400 {run junction} xdut.xm1:db {run open} 1.50 run_forward_v 0.150} -output {*} -match glob
+} -result {junction xdut.xm1:sb forward_v 0.900 rating_margin_v -0.650 own_rating_margin_v -0.650 {ramp junction} xdut.xm1:sb {ramp open} 1.00 ramp_forward_v 0.400 {run junction} xdut.xm1:db {run open} 1.50 run_forward_v 0.150} -output {*} -match glob
 
 removeDirectory probes_scratch
 cleanupTests

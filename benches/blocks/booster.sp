@@ -47,18 +47,18 @@ XFD auxd auxdf vdd 0 clock_driver
 * plate drivers
 * These stand for the last two stages of pump_core's auxiliary drivers, copied device for device.
 * PHAB drives only its wire, as in the top.
-XDA1N da auxf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDA1P da auxf vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDA2N pha da 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDA2P pha da vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XDB1N db auxbf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDB1P db auxbf vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDB2N phab db 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDB2P phab db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XDD1N dd auxdf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDD1P dd auxdf vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDD2N phd dd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDD2P phd dd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDA1N da auxf 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDA1P da auxf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XDA2N pha da 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDA2P pha da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XDB1N db auxbf 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDB1P db auxbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XDB2N phab db 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDB2P phab db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XDD1N dd auxdf 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDD1P dd auxdf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XDD2N phd dd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDD2P phd dd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * flying capacitors and reservoir, as in the top
 XCA bn pha sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -149,19 +149,19 @@ foreach plate pha phab phd
   print {$plate}_max_v {$plate}_min_v
 end
 
-* rating margins of the plate drivers and capacitors
-let da1n_margin_v = nmos(v(da), v(auxf), 0, 0, 1.98, 1.98, 5.5)
-let da1p_margin_v = pmos(v(da), v(auxf), v(vdd), v(vdd), 1.98, 1.98, 5.5)
-let da2n_margin_v = nmos(v(pha), v(da), 0, 0, 1.98, 1.98, 5.5)
-let da2p_margin_v = pmos(v(pha), v(da), v(vdd), v(vdd), 1.98, 1.98, 5.5)
-let db1n_margin_v = nmos(v(db), v(auxbf), 0, 0, 1.98, 1.98, 5.5)
-let db1p_margin_v = pmos(v(db), v(auxbf), v(vdd), v(vdd), 1.98, 1.98, 5.5)
-let db2n_margin_v = nmos(v(phab), v(db), 0, 0, 1.98, 1.98, 5.5)
-let db2p_margin_v = pmos(v(phab), v(db), v(vdd), v(vdd), 1.98, 1.98, 5.5)
-let dd1n_margin_v = nmos(v(dd), v(auxdf), 0, 0, 1.98, 1.98, 5.5)
-let dd1p_margin_v = pmos(v(dd), v(auxdf), v(vdd), v(vdd), 1.98, 1.98, 5.5)
-let dd2n_margin_v = nmos(v(phd), v(dd), 0, 0, 1.98, 1.98, 5.5)
-let dd2p_margin_v = pmos(v(phd), v(dd), v(vdd), v(vdd), 1.98, 1.98, 5.5)
+* rating margins of the plate drivers, thick oxide as in the core, and the capacitors
+let da1n_margin_v = nmos(v(da), v(auxf), 0, 0, 5.5, 10.5, 10.5)
+let da1p_margin_v = pmos(v(da), v(auxf), v(vdd), v(vdd), 5.5, 10.5, 10.5)
+let da2n_margin_v = nmos(v(pha), v(da), 0, 0, 5.5, 10.5, 10.5)
+let da2p_margin_v = pmos(v(pha), v(da), v(vdd), v(vdd), 5.5, 10.5, 10.5)
+let db1n_margin_v = nmos(v(db), v(auxbf), 0, 0, 5.5, 10.5, 10.5)
+let db1p_margin_v = pmos(v(db), v(auxbf), v(vdd), v(vdd), 5.5, 10.5, 10.5)
+let db2n_margin_v = nmos(v(phab), v(db), 0, 0, 5.5, 10.5, 10.5)
+let db2p_margin_v = pmos(v(phab), v(db), v(vdd), v(vdd), 5.5, 10.5, 10.5)
+let dd1n_margin_v = nmos(v(dd), v(auxdf), 0, 0, 5.5, 10.5, 10.5)
+let dd1p_margin_v = pmos(v(dd), v(auxdf), v(vdd), v(vdd), 5.5, 10.5, 10.5)
+let dd2n_margin_v = nmos(v(phd), v(dd), 0, 0, 5.5, 10.5, 10.5)
+let dd2p_margin_v = pmos(v(phd), v(dd), v(vdd), v(vdd), 5.5, 10.5, 10.5)
 let ca_margin_v = mim(v(bn), v(pha))
 let cd_margin_v = mim(v(bnd), v(phd))
 let cbulk_margin_v = mim(v(vbulk), 0)

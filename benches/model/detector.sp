@@ -10,7 +10,8 @@ vramp vrampsrc 0 pwl(0 2.3 2u 2.3 12u 2.9 22u 2.3)
 rramp vrampsrc vout 100
 
 * load the detector with one buffer
-xdetector vout vref pgood vdd 0 power_good
+* enabled and out of reset throughout
+xdetector vout vref vdd vdd pgood vdd 0 power_good
 xload pgood 0 0 vdd vdd buffered sky130_fd_sc_hd__buf_2
 cwire pgood 0 5f
 

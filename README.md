@@ -159,7 +159,7 @@ which you install with `apt-get install -y gnuplot-nox`.
 | bench | what it runs | figures |
 |---|---|---|
 | benches/pump.sp | supply ramp, enable at 1 us, 200 uA, to 6 us | vout, ripple_mv, wake_us, efficiency_pct over the last 20 cycles |
-| benches/sequence.sp | supply ramp with EN low, enable, 200 uA to 1 mA and back, 2 us clock pause, disable and re-enable, supply collapse and ramp with EN high, to 21 us | vout_final, vbulk_main_v, forward_v and rating_margin_v over every device |
+| benches/sequence.sp | supply ramp with EN low, enable, 200 uA to 1 mA and back, 2 us clock pause, disable and re-enable, supply collapse and ramp with EN high, to 26.5 us | vout_final, vbulk_main_v, forward_v, rating_margin_v and own_rating_margin_v over every device, PGOOD before each change (step_from_run and the like), step_vout_min_v, step_recovery_us, pgood_fall_delay_ns, pgood_disabled_ns |
 | benches/idle.sp | enabled with no load, to 4 us | supply_ua |
 | benches/detector.sp | power_good alone, VOUT 2.3 to 2.9 to 2.3 V | trip_rise_v, trip_fall_v |
 | benches/core.sp | extracted core alone with its kit capacitors, run state (blocked, VBULK on CBULK), 200 uA, to 3 us | vout, ripple_mv over the last 20 cycles |
@@ -167,9 +167,12 @@ which you install with `apt-get install -y gnuplot-nox`.
 | tests/sequencer | Icarus self-checking bench with the model in the loop, and reset from unknown flop states | failures |
 | flow/config.mk | stock OpenROAD flow on sky130hd, slow and fast corners, 5 % derate, read by scripts/flow_report.tcl | setup_slack_ns, hold_slack_ns, route_violations, logic_power_uw |
 
-The block benches benches/blocks/booster.sp, benches/blocks/supervisor.sp and
-benches/blocks/clock_driver.sp, with benches/detector.sp and benches/core.sp, run through
-benches/blocks.toml, a configuration of block rows and crossing corners that CI does not run.
+The block benches benches/blocks/booster.sp, benches/blocks/supervisor.sp,
+benches/blocks/clock_driver.sp, benches/blocks/power_good.sp (PGOOD through both supply ramps, the
+trips, a reset and a disable) and benches/blocks/ceiling.sp (the extracted core with VOUT held at
+2.0, 2.4 and 2.8 V, its current ceiling and the threshold that sets it), with benches/detector.sp,
+benches/core.sp and benches/pump.sp, run through benches/blocks.toml, a configuration of block
+rows and crossing corners that CI does not run.
 
 The clock comes from a kit buffer through 50 ohm into 5 pF of line capacitance, EN through 100
 ohm, VREF (1.200 V) through 10 kohm. The photodiode load is a current sink from VOUT to a 0.9 V
@@ -193,5 +196,8 @@ is not met or not built yet, each with its reason.
 
 The planted faults are a boost count one aux cycle short in the sequencer (caught by the
 sequencer bench), a divider tap moved in the detector (caught by the trip rows), both flying
-capacitors drawn at half their size (caught by core_vout in signoff/boapump_core.toml, and a
-higher fitted output resistance) and the VBULK well dropped from the drawn core (caught by DRC).
+capacitors drawn at half their size, and the VBULK well dropped from the drawn core (caught by
+DRC). The half-size capacitors are planted twice: in signoff/boapump_core.toml they fail
+core_vout on the extracted core's own bench, and in signoff/boapump.toml they fail
+model_low_supply, the VOUT at 1.62 V and 200 uA on the line that the model bench fits and prints
+before anything that needs a settled run.
