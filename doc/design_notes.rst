@@ -59,6 +59,15 @@ Long figure lists cut short
   crossing record takes the full list from the bench's own run log and checks it against that
   count. The test case of that log is named .txt, because the project's .gitignore drops ``*.log``.
 
+Sequence bench left run at ss (repair, N7)
+  At ss the 1 mA step at 4.5 us took VOUT to 0.16 V, and PGOOD returned only at 19.4 us, so the
+  clock pause, the disable and the re-enable were not taken from run. The bench now steps the load
+  at 5 us for 1.5 us, pauses the clock from 9.5 to 11.5 us, disables from 15 to 16 us and collapses
+  the supply from 19.5 us, which at ss leaves about 0.8 to 1.2 us of run before each change, and
+  prints PGOOD's level just before each. A first version at 31 us took 18.4 minutes of CPU at ss
+  with ten other runs on the machine (run seq_ss); at 26.5 us the runs at tt, ss and ff took 15.3
+  to 15.8 minutes of wall time with about six others (fault check of run faults_a2).
+
 Negative forward figures
   ``signoff sim`` fails a figure that meets a lone maximum only by being negative, and a reversed
   substrate junction prints a negative forward voltage. The booster bench lists those figures in
@@ -279,6 +288,42 @@ Rising trip late on the bench ramp
   so the trip came 20 to 35 mV late on the 60 mV/us ramp. A smaller gain stage and the change
   above brought the error to +14 mV. With a slow ramp the trip is at 2.602 V.
 
+PGOOD high in each supply ramp (review case N6)
+  With EN low and VOUT at 0.18 V, PGOOD rose to VDD for about 100 ns at ss and 25 ns at tt while
+  VDD passed 0.9 to 1.06 V, because the comparator's sink outlasted its pull-up before any bias
+  existed. The output inverter is now gated by OFF, which is high whenever EN or RSTB is low: a
+  pull-down holds PGOOD low and a series pFET cuts the pull-up, and the sink is cut while DECISION
+  is low. On the power-good block bench (benches/blocks/power_good.sp) PGOOD peaks at 51 and 18 mV
+  in the ramps with EN low and high at ff, and is never high while EN or RSTB is low (runs
+  pg_ff_pgbase and pg_ff_pgswap, schematic).
+
+DETECT kicked below VSS by the gate (review case N6)
+  With the gate's pFET next to PGOOD, PGOOD's fall when OFF rose coupled into DETECT through that
+  pFET's overlap, and DETECT, held low only by the 0.5 uA sink, went 0.18 V below VSS at ff
+  (block bench, run pg_ff_pgbase; -0.19 V on the sequence bench, run seq_ff_a2). Three changes were
+  tried on the block bench at ff, reading DETECT's lowest level:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 50 20 20
+
+     * - change
+       - run
+       - DETECT lowest
+     * - the gate's pFET moved next to VDD, behind the pull-up
+       - pg_ff_pgswap
+       - -0.019 V
+     * - that, and a 1 um keeper on DETECT gated by OFF
+       - pg_ff_pga
+       - -0.055 V
+     * - the first, xmpn at minimum width and 20 fF of MIM on DETECT
+       - pg_ff_pgb
+       - -0.007 V
+
+  The third is in the detector. The keeper made it worse, because OFF's own edge then reaches
+  DETECT. A fourth try with the keeper and the capacitor together lost the trip. What remains of
+  the kick comes at each fall and rise of EN and RSTB (22.6, 23.5 and 24.5 us in run pg_ff_pgb2).
+
 Supervisor
 ----------
 
@@ -382,6 +427,15 @@ Pump bench window not settled at ss
   bench's 4 to 5 us window still drifted by 13 mV and its ripple read 54.0 mV, about 35 mV of it
   ramp (pump_ss_window). The pump bench now runs to 6 us and takes its figures over 5 to 6 us,
   which gives 21.2 mV of ripple and a wake of 2.919 us at ss (pump_ss_6us).
+
+Model bench stopped on an unsettled pump (repair, N4)
+  With both flying capacitors at half their size the model bench stopped on the faulted copy,
+  because the core's wake had not settled in its window, so the fault moved no figure of the
+  model. The bench now fits the line from the ends of the core runs whether or not they settled,
+  prints the gain, the output resistance and the VOUT that the line gives at 1.62 V and 200 uA,
+  and only then leaves out the hold, the ramp and the model run if a core run has not settled.
+  On the faulted copy the line gives 2.68, 1.78 and 2.62 V at tt, ss and ff, with 2427 to
+  11712 ohm (fault check of run faults_a2), against the 2.75 V of the model_low_supply row.
 
 Sequencer flow
 --------------
@@ -579,3 +633,65 @@ sequencer, which the review asked for (L6). Its kit cells are lighter and drive 
 their own edges overshoot further: the worst item at ff is now the nor2b_1 clock gate of MAINB
 (-0.122 V), and at tt the RSTB input buffer (0.030 V). The eighth attempt's -0.069 V stays the
 best figure of the row.
+
+Attempts on the own ratings row
+-------------------------------
+
+The own_ratings row judges the least rating margin over the devices of ip/ on the sequence bench,
+the sequencer's kit cells left out. Each attempt is a sequence run at ff on the extracted core.
+Attempts 1 and 2 changed device classes without regenerating the probe lists, so their printed
+figures judged the new thick-oxide devices at 1.98 V (-0.12 V at xship). The figures below were
+taken by reading each run's probe values against lists regenerated for its netlist. The probe
+test (probes-current) fails on such stale lists, and did in that working copy, but it was not run
+there before the sequence runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - attempt
+     - change
+     - least own margin at ff
+   * - 0
+     - ML1 and MR1 at 12 um, main drivers at 6/18 and 24/72 um, the detector gated (run
+       seq_ff_a2)
+     - -0.191 V at the detector (DETECT below VSS); in the core -0.052 V at xdl2n, and the shifter
+       input stages and auxiliary drivers -0.03 to -0.045 V
+   * - 1
+     - the shifter input stages and the auxiliary drivers in thick oxide, 2/4 um and 3/9 then
+       12/36 um (run a1_seq_ff)
+     - -0.052 V at xdl2n and xdl2p; every shifter and auxiliary item met
+   * - 2
+     - attempt 1, and the right main driver's first stage at 3/4 um (run a2_seq_ff)
+     - -0.037 V at the detector (xmcut); in the core -0.026 V at xdr1n and xdl2n, and -0.026 V at
+       the clock drivers' front stages (xfmb)
+   * - 3
+     - attempt 2, the detector's pFET moved and 20 fF on DETECT, and the clock drivers' first
+       stages in thick oxide at 1/3 um (run seq_ff_cd)
+     - -0.089 V at the clock drivers' second stages, whose input the slow thick stage leaves
+       open to its own edge's kick; the detector -0.037 V (PGOOD above VDD), the core -0.026 V
+
+The design keeps attempt 2 with the detector's change of attempt 3 and thin clock drivers. At ss
+attempt 2 holds 0.009 V (run a2_seq_ss), set by PHD, which BND's fall takes to -0.24 V while
+both devices of the thick CD stage are off near mid-supply at 1.62 V, and at tt 0.091 V (run
+a2_seq_tt).
+
+In attempt 0 MAINB fell 0.15 ns before MAIN rose at the sequencer's outputs, so PHR fell first and
+BR's 1.85 V swing coupled into BL through the gates of ML1, ML2, MR1 and MR2 and CL passed it to
+PHL, 0.05 V below VSS. The weaker right first stage delays PHR's fall by 0.17 ns. On the other
+edge PHL still rises 0.02 V above VDD from DL's own edge through the 72 um pFET, into a plate
+whose fast load is only its 1 pF of bottom plate and wire. A thick last stage would remove it,
+but at ss thick devices carry about a fifth of the current per width, so it would need about
+five times the width and, by estimate, take the efficiency at tt to about 64 %. It was not run.
+
+At ff VDD is itself the rating of the 1.8 V class, so any node of a thin stage that a fast edge
+takes even 1 mV beyond a rail misses the row. The kit cells at the sequencer's outputs overshoot
+the supply by about 0.02 V, and every thin gate they drive takes that on its gate. Thick oxide
+removes the gate limit, but a weak thick stage leaves its own output open to the next edge
+(attempt 3). The row stays open in signoff/pending with its best figure.
+
+Cell names collide in the layout script
+  The kit's Magic generator names each device cell by a short hash of its parameters, and
+  nfet_g5v0d10v5 at "w 2.0 nf 1" and "w 6.0 nf 2" got the same name, so one silently drew over the
+  other and DRC and LVS failed. layout/pump_core.tcl now stops on a name that two parameter sets
+  share.

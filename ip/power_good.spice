@@ -78,6 +78,10 @@ xmpoff PGOOD OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.18
 * 0.18 V below VSS at ff.
 xmpp PULLUP DETECT VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; two in series act as the 1.3 um pull-up of one
 xmpoffp PGOOD OFF PULLUP VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; matches xmpp
+* 20 fF on PGOOD: early in a ramp the supply lifts PGOOD through the pull-up's drain junctions
+* before OFF can hold it low. Without it PGOOD reached 0.12 V in the ramp with EN high at ff and
+* 1.62 V, above half the supply for 0.05 ns.
+xcpgood PGOOD VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * 20 fF on DETECT, which divides what is left of that kick
 xcdetect DETECT VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
