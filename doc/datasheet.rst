@@ -254,6 +254,43 @@ input level, and a pump started into 400 uA at ss or 700 uA at any corner does n
 (review case M8). The 1.5 us step to 1 mA of the sequence bench recovers once the load returns to
 200 uA.
 
+Current ceiling
+---------------
+
+In each half-period the lifted node (BL, near 2VDD) gives charge to VOUT through ML2, whose gate is
+the other node (BR), just precharged to about VDD. The stroke ends when BL has fallen to one pFET
+threshold above BR, so each stroke moves at most C(VDD - |Vtp|), and the pump carries at most
+
+    I_max = 2 f C (VDD - |Vtp|)
+
+at f = 20 MHz, with C the flying capacitor and |Vtp| ML2's threshold at its body bias in the
+stroke, whatever the width of ML2 and MR2. The table gives it at each corner and crossing from the
+ceiling bench (benches/blocks/ceiling.sp: the extracted core with its kit capacitors, VOUT held
+by a source). C is a lone CL measured at the corner, and |Vtp| is that of a lone pFET of ML2's
+kind, 10/0.5 um at 2 uA, taken on the line through its values at 0 and 0.4 V of body bias at the
+body bias of the last stroke at 2.8 V.
+
+================  =======  ======  ==========  ========  ========  ========  ========
+corner            C (pF)   VDD     body, |Vtp| equation  at 2.0 V  at 2.4 V  at 2.8 V
+================  =======  ======  ==========  ========  ========  ========  ========
+tt                20.1     1.80 V  0.67, 1.17  502 uA    566 uA    542 uA    469 uA
+ss                22.4     1.62 V  0.33, 1.22  361 uA    360 uA    343 uA    276 uA
+ff                17.8     1.98 V  1.02, 1.11  619 uA    731 uA    696 uA    608 uA
+ff_low_supply     17.8     1.62 V  0.37, 0.94  483 uA    469 uA    410 uA    234 uA
+ss_passives_low   17.8     1.62 V  0.34, 1.22  286 uA    301 uA    287 uA    233 uA
+ff_passives_high  22.4     1.98 V  1.02, 1.11  779 uA    846 uA    805 uA    701 uA
+================  =======  ======  ==========  ========  ========  ========  ========
+
+The tt and ff rows come from runs ceiling_tt_final and ceiling_ff_final and the others from
+``make crossings`` (doc/crossings.rst), all on the extracted core. At 1.62 V the equation meets
+the current delivered at 2.0 V within 5 %. At 1.80 and 1.98 V it falls 11 to 15 % short, because
+the body bias of 0.7 to 1 V lies beyond the two points of the threshold's line. At 2.8 V BL meets
+VOUT before it has fallen to BR plus a threshold, so the current falls toward the settled level.
+
+The ceiling sets the wake, because at 200 uA of load only the rest charges COUT: at ss about
+75 to 160 uA between 2.8 and 2.0 V, and at ss with low passives about 35 to 100 uA. It also sets what a load above it
+does (see Load range).
+
 Power-good detector
 -------------------
 

@@ -324,6 +324,15 @@ DETECT kicked below VSS by the gate (review case N6)
   DETECT. A fourth try with the keeper and the capacitor together lost the trip. What remains of
   the kick comes at each fall and rise of EN and RSTB (22.6, 23.5 and 24.5 us in run pg_ff_pgb2).
 
+PGOOD lifted early in the second ramp
+  At ff_low_supply the power-good block bench counted PGOOD above half the supply for 0.05 ns
+  while EN and RSTB were low, in the ramp with EN high: PGOOD reached 0.12 V (0.14 V at
+  ff_passives_high) before OFF could hold it, lifted through the pull-up's drain junctions by the
+  rising n-well (first run of ``make crossings`` on this design, whose record was replaced). With
+  20 fF of MIM on PGOOD it peaks at 88 and 97 mV there, and is never counted high at ff,
+  ff_low_supply or ff_passives_high (runs pgd_ff, pgd_ff_low_supply, pgd_ff_passives_high,
+  schematic). The detector's trip at tt moved to 2.617 V (run pgd_det_tt).
+
 Supervisor
 ----------
 
