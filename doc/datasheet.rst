@@ -70,7 +70,7 @@ EN         input      0 / VDD                      enable from the link's power 
 CLK        input      0 / VDD, 20 MHz              pump clock, driven through 50 ohm, 1 ns edges
 VREF       input      1.200 V                      detector reference, through 10 kohm
 VOUT       output     2.75 V and above at 200 uA   photodiode cathode
-PGOOD      output     0 / VDD                      VOUT above the rising trip
+PGOOD      output     0 / VDD                      VOUT above the rising trip, low while EN or RSTB is low
 =========  =========  ===========================  ===============================================
 
 Operating conditions
@@ -302,6 +302,11 @@ rising and about 2.50 V falling. The plot shows both trips over 30 fixed-seed mi
 each corner (``make sweeps``, detector alone, schematic): the rising trip lies between 2.600 and
 2.627 V and the falling trip between 2.484 and 2.511 V, with no trim. PGOOD enters the sequencer
 through a two-flop synchroniser.
+
+PGOOD is held low whenever EN or RSTB is low, through both supply ramps too: the output inverter
+is gated by those two inputs, so its pull-down holds PGOOD and its pull-up is cut from the first
+volts of a ramp, before the comparator has bias. Expect PGOOD to fall a few tens of nanoseconds
+after VOUT crosses the falling trip, the comparator's own delay (see Electrical characteristics).
 
 Power states
 ------------

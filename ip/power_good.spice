@@ -45,10 +45,14 @@ xmbias NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10
 
 * compare SENSE with VREF
 * The pair is 5 V class because SENSE reaches 2.06 V when VOUT is at 4.3 V. SENSE drives the
-* diode side, so the swing of DECISION couples back only into VREF and its low source impedance.
+* diode side, so the swing of DECISION couples back only into VREF, which xcref holds.
 xmtail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2 uA, weak inversion, saturated down to 0.15 V
 xmsense MIRROR SENSE TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 32 um2, 2 mV pair offset at one sigma
 xmref DECISION VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xmsense
+* 200 fF on VREF, 2 ns behind the 10 kohm of its source
+* Without it DECISION's edges kick VREF through xmref, and at tt, 1.62 V and -20 C the pump bench
+* stopped at a clock edge with the time step too small at the reference's source.
+xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmload MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 24 um2, needs 1.2 V of gate drive at ss -20 C, leaving the pair 0.3 V
 xmout DECISION MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmload
 
