@@ -3,9 +3,10 @@ Corner crossings
 
 This record was written by ``make crossings`` on 2026-12-25, on the netlists that each run names
 below, where a listed cell ran from its schematic and the drawn core from its extracted layout. It
-ran each block's shortest bench once at each crossing corner of benches/blocks.toml with ``signoff
-sim benches/blocks.toml BENCH --corner CORNER``, one ngspice thread a run and two runs at a time.
-The figures and the row verdicts below are copied from what ``signoff sim`` printed.
+ran each listed bench, a block's own or the whole circuit's pump bench, once at each crossing corner
+of benches/blocks.toml with ``signoff sim benches/blocks.toml BENCH --corner CORNER``, one ngspice
+thread a run and two runs at a time. The figures and the row verdicts below are copied from what
+``signoff sim`` printed.
 
 Corners
 -------
@@ -131,15 +132,15 @@ Rows:
 pump (boapump)
 ~~~~~~~~~~~~~~
 
-Figures: ``vout = 2.9322``, ``ripple = 0.02253``, ``ripple_mv = 22.53``, ``settled = 3.4683e-06``, ``wake_us = 2.4673``, ``pout_avg = 0.00058643``, ``pin_avg = 0.00080736``, ``efficiency_pct = 72.635``.
+Figures: ``vout = 2.9322``, ``ripple = 0.02253``, ``ripple_mv = 22.53``, ``settled = 3.4682e-06``, ``wake_us = 2.4672``, ``pout_avg = 0.00058643``, ``pin_avg = 0.00080736``, ``efficiency_pct = 72.636``.
 
 Netlists: Schematic of sky130_fd_sc_hd__buf_16, sky130_fd_sc_hd__buf_2, supervisor, power_good, clock_driver and 9 more.
 
 Rows:
 
-- ``pump_vout``, met on the schematic: 2.932153 V (at least 2.75) at ss
-- ``pump_wake``, met on the schematic: 2.467259 us (at most 3) at ss
-- ``pump_ripple``, met on the schematic: 22.52975 mV (at most 100) at ss
+- ``pump_vout``, met on the schematic: 2.932154 V (at least 2.75) at ss
+- ``pump_wake``, met on the schematic: 2.467242 us (at most 3) at ss
+- ``pump_ripple``, met on the schematic: 22.52966 mV (at most 100) at ss
 
 ff_low_supply
 -------------
@@ -172,8 +173,8 @@ Netlists: Schematic of power_good, sky130_fd_sc_hd__buf_2.
 
 Rows:
 
-- ``pgood_trip``, met on the schematic: 2.616215 V (at least 2.5, at most 2.7) at ff_low_supply
-- ``detector_hysteresis``, met on the schematic: 0.118799 V (at least 0.05, at most 0.15) at ff_low_supply
+- ``pgood_trip``, met on the schematic: 2.616214 V (at least 2.5, at most 2.7) at ff_low_supply
+- ``detector_hysteresis``, met on the schematic: 0.118798 V (at least 0.05, at most 0.15) at ff_low_supply
 
 power_good (power_good)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -237,15 +238,15 @@ Rows:
 pump (boapump)
 ~~~~~~~~~~~~~~
 
-Figures: ``vout = 2.8628``, ``ripple = 0.030216``, ``ripple_mv = 30.216``, ``settled = 2.9387e-06``, ``wake_us = 1.9377``, ``pout_avg = 0.00057257``, ``pin_avg = 0.00082321``, ``efficiency_pct = 69.553``.
+Figures: ``vout = 2.8628``, ``ripple = 0.030215``, ``ripple_mv = 30.215``, ``settled = 2.9387e-06``, ``wake_us = 1.9377``, ``pout_avg = 0.00057257``, ``pin_avg = 0.00082308``, ``efficiency_pct = 69.564``.
 
 Netlists: Schematic of sky130_fd_sc_hd__buf_16, sky130_fd_sc_hd__buf_2, supervisor, power_good, clock_driver and 9 more.
 
 Rows:
 
-- ``pump_vout``, met on the schematic: 2.862837 V (at least 2.75) at ff_low_supply
+- ``pump_vout``, met on the schematic: 2.86284 V (at least 2.75) at ff_low_supply
 - ``pump_wake``, met on the schematic: 1.937703 us (at most 3) at ff_low_supply
-- ``pump_ripple``, met on the schematic: 30.21647 mV (at most 100) at ff_low_supply
+- ``pump_ripple``, met on the schematic: 30.21455 mV (at most 100) at ff_low_supply
 
 ss_passives_low
 ---------------
@@ -284,7 +285,7 @@ Rows:
 power_good (power_good)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures: ``vdd_level = 1.62``, ``ramp_en_low_peak = 0.046458``, ``ramp_en_high_peak = 0.019552``, ``pgood_ramp_en_low_mv = 46.458``, ``pgood_ramp_en_high_mv = 19.552``, ``trip_rise_v = 2.6177``, ``trip_fall_v = 2.5018``, ``rstb_fall = 2.2591e-05``, ``rstb_off = 2.2592e-05``, ``en_fall = 2.4501e-05``, ``en_off = 2.4501e-05``, ``pgood_rstb_off_ns = 0.93``, ``pgood_en_off_ns = 0.56``, ``pgood_disabled_ns = 0``.
+Figures: ``vdd_level = 1.62``, ``ramp_en_low_peak = 0.046458``, ``ramp_en_high_peak = 0.019551``, ``pgood_ramp_en_low_mv = 46.458``, ``pgood_ramp_en_high_mv = 19.551``, ``trip_rise_v = 2.6177``, ``trip_fall_v = 2.5018``, ``rstb_fall = 2.2591e-05``, ``rstb_off = 2.2592e-05``, ``en_fall = 2.4501e-05``, ``en_off = 2.4501e-05``, ``pgood_rstb_off_ns = 0.94``, ``pgood_en_off_ns = 0.56``, ``pgood_disabled_ns = 0``.
 
 Netlists: Schematic of sky130_fd_sc_hd__and2_2, sky130_fd_sc_hd__buf_16, sky130_fd_sc_hd__buf_2, power_good, supervisor and 2 more.
 
@@ -343,15 +344,15 @@ Rows:
 pump (boapump)
 ~~~~~~~~~~~~~~
 
-Figures: ``vout = 2.8682``, ``ripple = 0.031238``, ``ripple_mv = 31.238``, ``settled = 3.818e-06``, ``wake_us = 2.817``, ``pout_avg = 0.00057364``, ``pin_avg = 0.00081183``, ``efficiency_pct = 70.66``.
+Figures: ``vout = 2.8682``, ``ripple = 0.031276``, ``ripple_mv = 31.276``, ``settled = 3.818e-06``, ``wake_us = 2.817``, ``pout_avg = 0.00057364``, ``pin_avg = 0.00081196``, ``efficiency_pct = 70.649``.
 
 Netlists: Schematic of sky130_fd_sc_hd__buf_16, sky130_fd_sc_hd__buf_2, supervisor, power_good, clock_driver and 9 more.
 
 Rows:
 
-- ``pump_vout``, met on the schematic: 2.868185 V (at least 2.75) at ss_passives_low
-- ``pump_wake``, met on the schematic: 2.817011 us (at most 3) at ss_passives_low
-- ``pump_ripple``, met on the schematic: 31.23806 mV (at most 100) at ss_passives_low
+- ``pump_vout``, met on the schematic: 2.868209 V (at least 2.75) at ss_passives_low
+- ``pump_wake``, met on the schematic: 2.817014 us (at most 3) at ss_passives_low
+- ``pump_ripple``, met on the schematic: 31.27599 mV (at most 100) at ss_passives_low
 
 ff_passives_high
 ----------------
@@ -378,19 +379,19 @@ Rows:
 detector (power_good)
 ~~~~~~~~~~~~~~~~~~~~~
 
-Figures: ``trip_rise_v = 2.6202``, ``trip_fall_v = 2.4922``, ``hysteresis_v = 0.12802``, ``supply_ua = 3.0302``, ``vout_ua = 4.4437``.
+Figures: ``trip_rise_v = 2.6202``, ``trip_fall_v = 2.4922``, ``hysteresis_v = 0.12801``, ``supply_ua = 3.03``, ``vout_ua = 4.4437``.
 
 Netlists: Schematic of power_good, sky130_fd_sc_hd__buf_2.
 
 Rows:
 
-- ``pgood_trip``, met on the schematic: 2.620174 V (at least 2.5, at most 2.7) at ff_passives_high
-- ``detector_hysteresis``, met on the schematic: 0.128017 V (at least 0.05, at most 0.15) at ff_passives_high
+- ``pgood_trip``, met on the schematic: 2.620172 V (at least 2.5, at most 2.7) at ff_passives_high
+- ``detector_hysteresis``, met on the schematic: 0.128015 V (at least 0.05, at most 0.15) at ff_passives_high
 
 power_good (power_good)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures: ``vdd_level = 1.98``, ``ramp_en_low_peak = 0.027448``, ``ramp_en_high_peak = 0.097326``, ``pgood_ramp_en_low_mv = 27.448``, ``pgood_ramp_en_high_mv = 97.326``, ``trip_rise_v = 2.6202``, ``trip_fall_v = 2.4915``, ``rstb_fall = 2.2683e-05``, ``rstb_off = 2.2683e-05``, ``en_fall = 2.4501e-05``, ``en_off = 2.4501e-05``, ``pgood_rstb_off_ns = 0.4``, ``pgood_en_off_ns = 0.31``, ``pgood_disabled_ns = 0``.
+Figures: ``vdd_level = 1.98``, ``ramp_en_low_peak = 0.027448``, ``ramp_en_high_peak = 0.097315``, ``pgood_ramp_en_low_mv = 27.448``, ``pgood_ramp_en_high_mv = 97.315``, ``trip_rise_v = 2.6202``, ``trip_fall_v = 2.4915``, ``rstb_fall = 2.2683e-05``, ``rstb_off = 2.2683e-05``, ``en_fall = 2.4501e-05``, ``en_off = 2.4501e-05``, ``pgood_rstb_off_ns = 0.4``, ``pgood_en_off_ns = 0.31``, ``pgood_disabled_ns = 0``.
 
 Netlists: Schematic of sky130_fd_sc_hd__and2_2, sky130_fd_sc_hd__buf_16, sky130_fd_sc_hd__buf_2, power_good, supervisor and 2 more.
 
@@ -449,12 +450,12 @@ Rows:
 pump (boapump)
 ~~~~~~~~~~~~~~
 
-Figures: ``vout = 3.648``, ``ripple = 0.025456``, ``ripple_mv = 25.456``, ``settled = 2.8145e-06``, ``wake_us = 1.8135``, ``pout_avg = 0.0007296``, ``pin_avg = 0.0010564``, ``efficiency_pct = 69.067``.
+Figures: ``vout = 3.648``, ``ripple = 0.025463``, ``ripple_mv = 25.463``, ``settled = 2.8145e-06``, ``wake_us = 1.8135``, ``pout_avg = 0.0007296``, ``pin_avg = 0.0010568``, ``efficiency_pct = 69.036``.
 
 Netlists: Schematic of sky130_fd_sc_hd__buf_16, sky130_fd_sc_hd__buf_2, supervisor, power_good, clock_driver and 9 more.
 
 Rows:
 
-- ``pump_vout``, met on the schematic: 3.647983 V (at least 2.75) at ff_passives_high
-- ``pump_wake``, met on the schematic: 1.813532 us (at most 3) at ff_passives_high
-- ``pump_ripple``, met on the schematic: 25.45649 mV (at most 100) at ff_passives_high
+- ``pump_vout``, met on the schematic: 3.647982 V (at least 2.75) at ff_passives_high
+- ``pump_wake``, met on the schematic: 1.813547 us (at most 3) at ff_passives_high
+- ``pump_ripple``, met on the schematic: 25.46262 mV (at most 100) at ff_passives_high

@@ -95,11 +95,12 @@ both ends of the temperature range at every corner.
 Electrical characteristics
 --------------------------
 
-The table gives the figures of the CI run of commit 541b513 (``bash .ci/run`` on a clean clone).
-The column "from" says what each figure was simulated on: "extracted" for the whole circuit with
-the drawn core from its extracted layout (capacitance only) and every other block from its
-schematic, "core" for the extracted core alone on its own bench, "schematic" for a block alone on
-its schematic, "model" for the fitted real-number model, and "routed" for the sequencer's flow.
+The table gives the figures of the CI run of commit d3eaf6d (``bash .ci/run`` on a clean clone),
+except the current ceiling, which comes from the ceiling bench (see Current ceiling). The column
+"from" says what each figure was simulated on: "extracted" for the whole circuit with the drawn
+core from its extracted layout (capacitance only) and every other block from its schematic,
+"core" for the extracted core alone on its own bench, "schematic" for a block alone on its
+schematic, "model" for the fitted real-number model, and "routed" for the sequencer's flow.
 
 .. list-table::
    :header-rows: 1
@@ -113,111 +114,159 @@ its schematic, "model" for the fitted real-number model, and "routed" for the se
      - from
    * - VOUT at 200 uA (V)
      - 2.75 min
-     - 3.290
-     - 2.945
-     - 3.604
+     - 3.276
+     - 2.932
+     - 3.591
      - extracted
    * - VOUT at 200 uA, VDD 1.62 V, -20 C / 85 C (V)
      - 2.75 min
-     - 2.927 / 2.927
-     - 2.945 / 2.948
-     - 2.898 / 2.897
+     - 2.920 / 2.884
+     - 2.932 / 2.895
+     - 2.897 / 2.863
      - extracted
    * - VOUT at 200 uA, VDD 1.62 V, -20 C / 85 C (V)
      - 2.75 min
-     - 2.925 / 2.931
-     - 2.941 / 2.953
-     - 2.887 / 2.900
+     - 2.921 / 2.888
+     - 2.934 / 2.897
+     - 2.897 / 2.869
      - core
    * - ripple at 200 uA (mV p-p)
      - 100 max
-     - 27.6
-     - 21.2
-     - 36.5
+     - 26.9
+     - 22.5
+     - 34.3
      - extracted
    * - enable to VOUT within 2 % of final, 200 uA (us)
      - 3.0 max
-     - 1.89
-     - 2.92
-     - 1.71
+     - 1.86
+     - 2.47
+     - 1.79
      - extracted
    * - VOUT at the end of the power-state sequence (V)
      - 2.75 min
-     - 3.290
-     - 2.942
-     - 3.604
+     - 3.276
+     - 2.932
+     - 3.591
      - extracted
    * - peak pFET forward voltage over the sequence (V)
      - 0.25 max
-     - 0.167
-     - 0.229
-     - 0.182
+     - 0.143
+     - 0.2305
+     - 0.136
      - extracted
    * - peak pFET forward voltage over the supply ramps (V)
      - 0.25 max
      - 0.424
      - 0.518
-     - 0.480
+     - 0.4825
      - extracted, not met
    * - least margin to the device ratings (V)
      - 0 min
-     - 0.030
-     - 0.021
+     - 0.029
+     - 0.009
      - -0.122
+     - extracted, not met at ff
+   * - least margin of the project's own devices (V)
+     - 0 min
+     - 0.091
+     - 0.009
+     - -0.030
      - extracted, not met at ff
    * - VBULK at the first main clock edge (V)
      - none
-     - 3.487
-     - 3.145
-     - 3.822
+     - 3.484
+     - 3.142
+     - 3.815
      - extracted
-   * - power-good rising trip, -20 C and 85 C (V)
+   * - PGOOD high while EN or RSTB is low (ns)
+     - 0 max
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - VOUT crossing the falling trip to PGOOD low (ns)
+     - none
+     - 77
+     - 91
+     - 76
+     - extracted
+   * - VOUT's least level in a 1.5 us step to 1 mA (V)
+     - none
+     - 0.200
+     - 0.138
+     - 0.294
+     - extracted
+   * - end of that step to PGOOD high again (us)
+     - none
+     - 0.76
+     - 1.89
+     - 0.47
+     - extracted
+   * - current ceiling, VOUT held at 2.0 V (uA)
+     - none
+     - 566
+     - 360
+     - 731
+     - core
+   * - power-good rising trip, -20 C / 85 C (V)
      - 2.50 to 2.70
-     - 2.613 / 2.615
-     - 2.615 / 2.616
-     - 2.612 / 2.614
+     - 2.616 / 2.618
+     - 2.622 / 2.621
+     - 2.614 / 2.616
      - schematic
    * - power-good rising trip, 30 mismatch samples (V)
      - 2.50 to 2.70
-     - 2.600 to 2.627 over the 90 samples of the three corners
+     - 2.609 to 2.635 over the 90 samples of the three corners
      -
      -
      - schematic
    * - power-good falling trip (V)
      - none
-     - 2.496
-     - 2.496
-     - 2.499
-     - schematic
+     - 2.495
+     - 2.495
+     - 2.497
+     - model
    * - no-load supply current (uA)
      - 300 max
-     - 137
+     - 129
      -
      -
      - extracted
    * - efficiency at 200 uA (%)
      - 60 min
-     - 70.3
+     - 71.0
      -
      -
      - extracted
    * - model VOUT against the transistors at 200 uA (mV)
      - 50 max
-     - 1.60
-     - 2.92
-     - 3.95
+     - 0.62
+     - 2.25
+     - 6.45
+     - model
+   * - model wake (transistors) (us)
+     - none
+     - 1.834 (1.865)
+     - 2.384 (2.467)
+     - 1.759 (1.787)
      - model
    * - fitted output resistance (ohm)
      - none
-     - 1178
-     - 1255
-     - 1264
+     - 1359
+     - 1363
+     - 1482
      - model
    * - fitted open-circuit gain (VOUT over 2VDD)
      - none
-     - 0.979
-     - 0.986
-     - 0.975
+     - 0.985
+     - 0.990
+     - 0.983
+     - model
+   * - model VOUT at 1.62 V and 200 uA on the fitted line (V)
+     - 2.75 min
+     - 2.921
+     - 2.935
+     - 2.890
      - model
 
 The falling trips are the detector's own, fitted by the model bench at each corner. The
@@ -251,8 +300,22 @@ load (uA)  tt (V / %)      ss (V / %)      ff (V / %)
 Use the pump at the specification's 200 uA. It holds VOUT above 2.75 V up to 400 uA at tt and ff,
 but a lasting load of 400 uA at ss or 700 uA at any corner collapses it toward the receiver's
 input level, and a pump started into 400 uA at ss or 700 uA at any corner does not come up
-(review case M8). The 1.5 us step to 1 mA of the sequence bench recovers once the load returns to
-200 uA.
+(review case M8).
+
+A load above the ceiling discharges COUT at the difference, and VOUT falls through VDD until the
+photodiode's own junction takes the rest of the current near the receiver's input level. The
+sequence bench's 1.5 us step from 200 uA to 1 mA takes VOUT down to the levels below, and PGOOD
+falls with it, 76 to 91 ns after VOUT crosses the falling trip. The pump keeps running in
+the overload state without a new boost, so once the load returns to 200 uA VOUT ramps back as in
+a wake from that level, and PGOOD rises again after the recovery time below (CI run of commit
+d3eaf6d, extracted).
+
+=================================  ========  ========  ========
+1.5 us step to 1 mA                tt        ss        ff
+=================================  ========  ========  ========
+VOUT's least level in the step     0.200 V   0.138 V   0.294 V
+end of the step to PGOOD high      0.76 us   1.89 us   0.47 us
+=================================  ========  ========  ========
 
 Current ceiling
 ---------------
@@ -331,7 +394,9 @@ overload  PGOOD falls in run              running      running      high      be
 From EN high, the synchroniser takes two clock cycles (100 ns) and the boost ten aux cycles
 (1.0 us), during which the booster lifts VBULK toward 2VDD and the hold switch keeps VOUT at VDD.
 The main clock then starts, and VOUT ramps to within 2 % of its final value in about 0.8 us at
-tt and 1.8 us at ss, at 200 uA (wake figures of the CI run of commit 541b513, extracted core). In run the booster refreshes VBULK for two of every 16 aux periods, which keeps VBULK above
+tt and 1.4 us at ss, at 200 uA (wake figures of the CI run of commit d3eaf6d, extracted core).
+The ramp is set by the current ceiling (see Current ceiling). In run the booster refreshes VBULK
+for two of every 16 aux periods, which keeps VBULK above
 the peaks of the flying nodes. A re-enable, or a clock that resumes after the missing-clock
 detector fired, repeats the boost, so the hold switch returns VOUT to VDD before the main clock
 restarts.
@@ -344,7 +409,7 @@ from the load runs of ``make sweeps`` before their load step (whole circuit, ext
 
 The real-number model (rtl/boapump_model.sv) follows the same wake. It is fitted at each corner
 from block runs of the extracted core and the detector, and agrees with the whole circuit on VOUT
-within 4 mV and on the wake within 85 ns (model bench, CI run of commit 541b513).
+within 7 mV and on the wake within 83 ns (model bench, CI run of commit d3eaf6d).
 
 =======================  ==========================================================================
 parameter                equation
@@ -377,7 +442,7 @@ The outputs are bounded to 5 ns after their clock edge, clock tree included, bec
 the clock drivers and shifters directly. The flow bench reads its own reports.
 
 ====================================================  ==============================
-figure                                                value (CI run of commit 541b513)
+figure                                                value (CI run of commit d3eaf6d)
 ====================================================  ==============================
 worst setup slack, slow and fast, 5 % derate          0.90 ns (AUXEN at slow)
 worst hold slack, slow and fast, 5 % derate           0.14 ns (removal at fast)
@@ -418,12 +483,13 @@ cap_mim_m3_1     5.0 V across
    :alt: worst pFET forward voltage over the power-state sequence
 
 The plot shows the worst pFET junction at each time step of the sequence bench at tt, with the
-windows in which it is judged (``make sweeps`` on commit 541b513, extracted core). Note that two
-items are open, both from the CI run of commit 541b513. Over the whole of each supply ramp
-the forward voltage reaches 0.42 to 0.52 V, while VDD is below 90 % of its level, because the
-illuminated photodiode holds VOUT above an unpowered VBULK. At ff, where VDD is the 1.98 V rating
-of the 1.8 V class, the edges of the kit cells at the sequencer's outputs overshoot it by up to
-0.12 V.
+windows in which it is judged (``make sweeps``, extracted core; doc/sweeps.rst names its commit).
+Note that three items are open, all from the CI run of commit d3eaf6d. Over the whole of each
+supply ramp the forward voltage reaches 0.42 to 0.52 V, while VDD is below 90 % of its level,
+because the illuminated photodiode holds VOUT above an unpowered VBULK. At ff, where VDD is the
+1.98 V rating of the 1.8 V class, the edges of the kit cells at the sequencer's outputs overshoot
+it by up to 0.12 V, and the project's own thin stages by up to 0.03 V (the detector's output
+stage). The shifter input stages and the auxiliary drivers are thick oxide for that reason.
 
 
 Power
@@ -432,12 +498,12 @@ Power
 ===============================================  =================  ==============================
 figure (tt)                                      value              from
 ===============================================  =================  ==============================
-no-load supply current, enabled and settled      137 uA             extracted, CI run 541b513
-efficiency at 200 uA                             70.3 %             extracted, CI run 541b513
+no-load supply current, enabled and settled      129 uA             extracted, CI run d3eaf6d
+efficiency at 200 uA                             71.0 %             extracted, CI run d3eaf6d
 sequencer at 20 MHz in run                       35.9 uW            routed, tt Liberty
 sequencer power not drawn in the simulations     about 28 uW        routed, less its port cells
-no-load current with the sequencer counted       about 153 uA       sum of the above
-efficiency at 200 uA with the sequencer counted  about 68.3 %       sum of the above
+no-load current with the sequencer counted       about 145 uA       sum of the above
+efficiency at 200 uA with the sequencer counted  about 68.8 %       sum of the above
 ===============================================  =================  ==============================
 
 The simulations draw the sequencer's port cells and clock gates as transistors, but its flops and
@@ -454,40 +520,43 @@ Layout
 The drawn core contains the pump switches, the bulk switches and their blocking switches, the
 level shifters, the hold switch, the rest follower and the last two stages of every driver, with
 their guard rings. Its capacitors are placed outside it. The left and right halves mirror each
-other, the g5v0d10v5 pFETs share one n-well on VBULK with an n+ ring, and the natives and nFETs
-sit in grounded p+ rings. layout/pump_core.tcl draws it from the kit's Magic device generators
+other, but for the right main driver's lighter first stage. The g5v0d10v5 pFETs of the switches
+share one n-well on VBULK with an n+ ring, the natives and nFETs sit in grounded p+ rings, and the
+thick-oxide auxiliary drivers and shifter input stages sit in wells of their own. layout/pump_core.tcl draws it from the kit's Magic device generators
 (``make layout``), and layout/pump_core_png.py renders the picture above from the built layout.
 
 ========================  ==============================================
-figure                    value (signoff/boapump_core.toml, CI run 541b513)
+figure                    value (signoff/boapump_core.toml, CI run d3eaf6d)
 ========================  ==============================================
-size                      137.4 x 106.8 um (14669 um2)
-wiring capacitance        1028 fF extracted
+size                      137.4 x 104.7 um (14380 um2)
+wiring capacitance        1098 fF extracted
 DRC, LVS                  0 errors, match
 ========================  ==============================================
 
 Open items
 ----------
 
-These items are open, and signoff/pending lists the first two with their figures.
+These items are open, and signoff/pending lists each with its figures.
 
 - The least margin to the device ratings misses at ff, -0.122 V at the clock gate of MAINB in the
-  routed sequencer's cells (best figure of nine attempts: -0.069 V). At ff VDD is 1.98 V, which is
-  also the rating of the 1.8 V class, and the kit cells' own edges overshoot it. It is met at tt
-  and ss.
+  routed sequencer's cells (best figure of the recorded attempts: -0.069 V). At ff VDD is 1.98 V,
+  which is also the rating of the 1.8 V class, and the kit cells' own edges overshoot it. It is
+  met at tt and ss.
+- The least margin of the project's own devices misses at ff by 0.030 V, at the detector's output
+  stage, and the core's main drivers come within 0.026 V. It is met at tt (0.091 V) and ss
+  (0.009 V).
 - The pFET forward voltage over the whole of both supply ramps reaches 0.42 to 0.52 V, against
-  0.25 V, while VDD is below 90 % of its level. An illuminated photodiode holds VOUT above an unpowered
-  VBULK (tt and ff), and after a short supply collapse booster nodes are still charged (ss).
-- A lasting load of 400 uA at ss, or of 700 uA at tt and ff, collapses VOUT, as the load sweep
-  above shows. The fitted stroke charge of the model puts the ceiling near 300 uA at ss,
-  490 uA at tt and 700 uA at ff, which points to the transfer switches conducting in saturation
-  (review case M8).
-- The MAIN and MAINB clock gates are not timed by the flow (review case M6).
-- At ss the wake takes 2.92 us, 81 ns inside its 3 us limit.
+  0.25 V, while VDD is below 90 % of its level. An illuminated photodiode holds VOUT above an
+  unpowered VBULK (tt and ff), and after a short supply collapse booster nodes are still charged
+  (ss).
+- The current ceiling of 2fC(VDD - |Vtp|) limits a lasting load to well under 400 uA at ss (see
+  Current ceiling and Load range).
+- The MAIN and MAINB clock gates are not timed by the flow (review case M6), and the right main
+  driver's first stage is sized for the 0.15 ns by which MAINB leads MAIN out of the routed
+  sequencer's cells at ff.
 - The bulk booster's switches are natives in the grounded substrate, not nFETs in deep n-well as
-  the specification describes it (review case M5). On the booster's own bench its
-  substrate junctions stay reverse-biased at every corner and crossing.
-- The stretch goal of 0.10 V on the forward voltage is missed (0.229 V at ss), and the 70 %
-  efficiency stretch is met in simulation (70.3 %) but not once the sequencer's own power is
-  counted (about 68.3 %).
-
+  the specification describes it (review cases M5 and N1), and the booster is not drawn. On the
+  booster's own bench its substrate junctions stay reverse-biased at every corner and crossing.
+- The stretch goal of 0.10 V on the forward voltage is missed (0.2305 V at ss), and the 70 %
+  efficiency stretch is met in simulation (71.0 %) but not once the sequencer's own power is
+  counted (about 68.8 %).

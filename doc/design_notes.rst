@@ -333,6 +333,18 @@ PGOOD lifted early in the second ramp
   ff_low_supply or ff_passives_high (runs pgd_ff, pgd_ff_low_supply, pgd_ff_passives_high,
   schematic). The detector's trip at tt moved to 2.617 V (run pgd_det_tt).
 
+Pump bench stopped at a clock edge
+  In the CI run of commit f4564ce the pump bench at tt, 1.62 V and -20 C stopped at 1.211 us, a
+  CLK edge of the boost, with "Timestep too small" and the trouble at the branch of VREF's
+  source, and it did again alone (run crash_tt). The same run passed without the 20 fF on PGOOD
+  (crash_v1), with the detector of before that change and the two under it (crash_v2), and with
+  the core of before the thick-oxide stages (crash_v3), so it hung on the whole of the change and
+  not on one device. VREF had only xmref's gate behind the 10 kohm of its source, and DECISION's
+  edges kick it through that gate. With 200 fF of MIM on VREF the run passes with the same figures
+  as without the PGOOD capacitor to the fourth digit (crash_v4: 2.9196 V, 2.216 us), as it does
+  with the simulator's current tolerance raised to 0.1 nA (crash_v5). The capacitor is in the
+  detector, and the simulator's tolerances are as before.
+
 Supervisor
 ----------
 

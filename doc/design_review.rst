@@ -259,7 +259,8 @@ none does yet.
        against a threshold of 1.22 V at the stroke's body bias, and the equation gives 361 uA
        against 361 uA delivered (doc/design_notes.rst, Current ceiling and wake). ML1 and MR1 went
        from 40 to 12 um and the main drivers from 4/12 and 16/48 to 6/18 and 24/72 um, which took
-       the wake at ss to 2.47 us in design runs. The datasheet gives the ceiling per corner.
+       the wake at ss to 2.47 us (CI run of commit d3eaf6d). The datasheet gives the ceiling per
+       corner and crossing.
      - wake row at every corner, the ceiling bench at the corners and crossings (``make
        crossings``).
    * - N3
@@ -269,8 +270,10 @@ none does yet.
      - moderate
      - The ratings row carries its three attempts as out of reach. The own_ratings row of
        signoff/boapump.toml holds the least margin over the devices of ip/, the sequencer's kit
-       cells left out, at 0 or more. The attempts on the stages that miss it are in
-       doc/design_notes.rst, and what is still missed stands in signoff/pending.
+       cells left out, at 0 or more. Three recorded attempts (doc/design_notes.rst) made the
+       shifter input stages and the auxiliary drivers thick oxide and aligned the main plates'
+       edges. The row is met at tt and ss and missed at ff by 0.030 V (CI run of commit d3eaf6d),
+       and stands in signoff/pending.
      - own_ratings and ratings rows on the sequence bench at every corner.
    * - N4
      - The planted half-size flying capacitors failed only core_vout, and the model bench stopped
@@ -287,7 +290,8 @@ none does yet.
        into COUT falls about three times as much.
      - serious
      - The changes of N2, in two recorded attempts, took the wake there to 2.82 us in a design run
-       (doc/design_notes.rst). The pump bench now runs at every crossing with its rows.
+       (doc/design_notes.rst) and in ``make crossings``. The pump bench now runs at every crossing
+       with its rows.
      - pump_wake, pump_vout and pump_ripple rows of benches/blocks.toml at every crossing (``make
        crossings``).
    * - N6

@@ -5,7 +5,7 @@ CROSSINGS_DIR := build/crossings
 CROSSINGS_RECORD := doc/crossings.rst
 CROSSINGS_CORNERS := ss ff_low_supply ss_passives_low ff_passives_high
 
-# Blocks with their shortest benches, as block:bench:deck
+# Blocks with their benches, and the whole circuit with its pump bench, as block:bench:deck
 CROSSINGS_BLOCKS := bulk_booster:booster:benches/blocks/booster.sp \
 	power_good:detector:benches/detector.sp \
 	power_good:power_good:benches/blocks/power_good.sp \

@@ -224,7 +224,8 @@ proc crossings::record {config results corners blocks date target} {
 
     set text [heading "Corner crossings" =]
     append text "\n[paragraph "This record was written by ``$target`` on $date, on $netlist. It ran each
-        block's shortest bench once at each crossing corner of benches/blocks.toml with
+        listed bench, a block's own or the whole circuit's pump bench, once at each crossing corner of
+        benches/blocks.toml with
         ``signoff sim benches/blocks.toml BENCH --corner CORNER``, one ngspice thread a run and two runs
         at a time. The figures and the row verdicts below are copied from what ``signoff sim`` printed."]"
 
