@@ -279,28 +279,26 @@ Load range
 .. image:: datasheet_load.png
    :alt: VOUT and efficiency against load
 
-The plot and the table come from ``make sweeps`` on commit 541b513 (doc/sweeps.rst, whole
-circuit, extracted core). Those runs used the circuits, decks and scripts of that commit
-unchanged; the uncommitted change that the record names is an edit of signoff/pending made while
-they ran. Each run wakes the pump at 200 uA and then steps the photodiode current to the load, and
-takes its figures 1 to 2 us after the step.
+The plot and the table come from ``make sweeps`` on commit d3eaf6d (doc/sweeps.rst, whole
+circuit, extracted core). Each run wakes the pump at 200 uA and then steps the photodiode current
+to the load, and takes its figures 1 to 2 us after the step.
 
 =========  ==============  ==============  ==============
 load (uA)  tt (V / %)      ss (V / %)      ff (V / %)
 =========  ==============  ==============  ==============
-0          3.520 / 0       3.177 / 0       3.853 / 0
-50         3.463 / 42.2    3.125 / 45.7    3.791 / 37.1
-100        3.407 / 58.6    3.071 / 61.9    3.730 / 53.2
-200        3.289 / 70.7    2.945 / 73.1    3.604 / 66.8
-400        3.004 / 74.0    1.570 / 53.5    3.338 / 72.6
-700        0.434 / 14.8    0.168 / 9.4     2.023 / 50.2
-1000       0.228 / 11.1    0.150 / 12.1    0.346 / 11.7
+0          3.539 / 0       3.190 / 0       3.879 / 0
+50         3.476 / 44.4    3.131 / 46.7    3.809 / 38.7
+100        3.411 / 60.1    3.069 / 62.3    3.738 / 54.6
+200        3.276 / 71.4    2.932 / 72.7    3.591 / 67.2
+400        2.956 / 72.9    1.986 / 60.9    3.266 / 71.1
+700        1.003 / 30.2    0.174 / 8.6     2.395 / 56.1
+1000       0.241 / 10.1    0.154 / 10.8    0.368 / 11.1
 =========  ==============  ==============  ==============
 
 Use the pump at the specification's 200 uA. It holds VOUT above 2.75 V up to 400 uA at tt and ff,
 but a lasting load of 400 uA at ss or 700 uA at any corner collapses it toward the receiver's
 input level, and a pump started into 400 uA at ss or 700 uA at any corner does not come up
-(review case M8).
+(review case M8), as the current ceiling below predicts.
 
 A load above the ceiling discharges COUT at the difference, and VOUT falls through VDD until the
 photodiode's own junction takes the rest of the current near the receiver's input level. The
@@ -362,8 +360,8 @@ Power-good detector
 
 The detector compares VOUT, divided by res_high_po resistors, with VREF, and trips at 2.60 V
 rising and about 2.50 V falling. The plot shows both trips over 30 fixed-seed mismatch samples at
-each corner (``make sweeps``, detector alone, schematic): the rising trip lies between 2.600 and
-2.627 V and the falling trip between 2.484 and 2.511 V, with no trim. PGOOD enters the sequencer
+each corner (``make sweeps`` on commit d3eaf6d, detector alone, schematic): the rising trip lies
+between 2.609 and 2.635 V and the falling trip between 2.489 and 2.509 V, with no trim. PGOOD enters the sequencer
 through a two-flop synchroniser.
 
 PGOOD is held low whenever EN or RSTB is low, through both supply ramps too: the output inverter

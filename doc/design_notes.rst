@@ -585,6 +585,13 @@ Wake at ss with low passives 4.12 us (review case N5)
   Attempt 2 meets 2.7 us at ss and 3 us at ss_passives_low, and every row of the pump bench at tt
   and ss; the drawn core passed DRC and LVS again (run core_signoff_a2, 14669 um2).
 
+Sweeps record stopped on the trace bench
+  ``make sweeps`` on commit d3eaf6d ran every run, and then scripts/sweeps.tcl stopped with "trace
+  at tt: signoff printed only some of the figures": the sequence bench now prints 36 figures,
+  and ``signoff sim`` shows the first 30 and counts the rest. scripts/datasheet_runs.tcl now reads
+  the whole list from the run's own log and its post script's log, with the reader of the
+  crossings record, and the record and the plots were written from those same runs.
+
 Attempts on the forward voltage and rating rows
 -----------------------------------------------
 

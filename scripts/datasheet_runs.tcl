@@ -4,6 +4,9 @@ namespace eval datasheet {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
+# The crossings' reader of a run log, for figures that signoff sim counts without printing
+source [file join [file dirname [file normalize [info script]]] crossings.tcl]
+
 proc datasheet::slurp {path} {
     if {![file exists $path]} { error "no file $path" }
     set handle [open $path]
@@ -86,10 +89,9 @@ proc datasheet::parse_output {text status bench corner} {
     if {!$closing} { error "$bench at $corner: the output ends before its closing line" }
     if {$rest eq "" && $ranges eq ""} { error "$bench at $corner: no figures and no message" }
 
-    # Split the figures from a failure
-    if {[regexp {^(.*) and \d+ more$} $rest]} {
-        error "$bench at $corner: signoff printed only some of the figures"
-    }
+    # Split the figures from a failure, and count those that signoff sim left out
+    set more 0
+    regexp {^(.*) and (\d+) more$} $rest -> rest more
     set figures {}
     set unread 0
     foreach item [expr {$rest eq "" ? {} : [split $rest ","]}] {
@@ -104,13 +106,20 @@ proc datasheet::parse_output {text status bench corner} {
         return [dict create state failed status $status message $rest figures {}]
     }
     if {$status != 0} { error "$bench at $corner: exit status $status with every figure read" }
-    return [dict create state ran status $status message "" figures $figures ranges $ranges]
+    return [dict create state ran status $status message "" figures $figures ranges $ranges more $more]
 }
 
 # One run: its output, status and commit, from the files make left beside its folder
 proc datasheet::read_run {base bench corner} {
     set status [read_status $base.status]
     set run [parse_output [slurp $base.out] $status $bench $corner]
+    if {[dict exists $run more] && [dict get $run more]} {
+        # The post script's figures follow the deck's own
+        set folder [file join $base spec $bench $corner]
+        set text [slurp [file join $folder run.log]]
+        if {[file exists [file join $folder post.log]]} { append text \n [slurp [file join $folder post.log]] }
+        dict set run figures [crossings::log_figures $text [dict get $run figures] [dict get $run more] $bench $corner]
+    }
     dict set run commit [read_commit $base.commit]
     return $run
 }

@@ -84,6 +84,36 @@ test datasheet-output-mismatch {a sampled run that prints only its spread is rea
     list [dict get $run state] [dict get $run figures] [string range [dict get $run ranges] 0 25]
 } -result {ran {} trip_rise_v=2.6005..2.6265}
 
+# Lay out a trace run whose figures signoff sim only counted
+proc lay_out_counted {folder run_lines post_lines} {
+    global cases
+    file delete -force $folder
+    file mkdir $folder/trace_tt/spec/trace/tt
+    set handle [open $folder/trace_tt.out w]
+    puts $handle "trace tt: vout_final=3.2759, first_main=3.1646e-06 and 2 more"
+    puts $handle "Not a sign-off. Schematic of supervisor and 4 more; runs in $folder/trace_tt/spec"
+    close $handle
+    set handle [open $folder/trace_tt.status w]
+    puts $handle 0
+    close $handle
+    file copy $cases/datasheet_commit.txt $folder/trace_tt.commit
+    foreach name {run post} lines [list $run_lines $post_lines] {
+        set handle [open $folder/trace_tt/spec/trace/tt/$name.log w]
+        puts $handle [join $lines \n]
+        close $handle
+    }
+}
+
+test datasheet-output-counted {figures that signoff sim only counted are read from the run's logs} -body {
+    lay_out_counted $scratch/counted {"vout_final          =  3.275900e+00 from=  2.55e-05 to=  2.65e-05" "first_main          =  3.164600e-06" "step_recovery_us = 7.5731e-01"} {"worst forward junction: xdut.xcore.xsbip:db" "forward_v = 0.1426"}
+    dict get [datasheet::read_run $scratch/counted/trace_tt trace tt] figures
+} -result {vout_final 3.275900e+00 first_main 3.164600e-06 step_recovery_us 7.5731e-01 forward_v 0.1426}
+
+test datasheet-output-counted-short {a run log that holds fewer figures than were counted fails} -body {
+    lay_out_counted $scratch/counted_short {"vout_final          =  3.275900e+00" "first_main          =  3.164600e-06"} {"forward_v = 0.1426"}
+    datasheet::read_run $scratch/counted_short/trace_tt trace tt
+} -returnCodes error -result {trace at tt: the run log does not hold the 4 figures that signoff sim counted}
+
 test datasheet-output-empty {output with only its closing line fails} -body {
     datasheet::parse_output "Not a sign-off. Schematic of power_good; runs in x\n" 0 trips tt
 } -returnCodes error -result {trips at tt: no figures and no message}
