@@ -349,8 +349,8 @@ the body bias of 0.7 to 1 V lies beyond the two points of the threshold's line. 
 VOUT before it has fallen to BR plus a threshold, so the current falls toward the settled level.
 
 The ceiling sets the wake, because at 200 uA of load only the rest charges COUT: at ss about
-75 to 160 uA between 2.8 and 2.0 V, and at ss with low passives about 35 to 100 uA. It also sets what a load above it
-does (see Load range).
+75 to 160 uA between 2.8 and 2.0 V, and at ss with low passives about 35 to 100 uA. It also sets
+what a load above it does (see Load range).
 
 Power-good detector
 -------------------
