@@ -104,6 +104,16 @@ proc junctions::stray_windows {values windows} {
     return $stray
 }
 
+# Peak of one check over its probes
+proc junctions::peak {name ids values} {
+    set peak -1e9
+    foreach id $ids {
+        if {![dict exists $values $id]} { error "no value for $id of $name" }
+        set peak [expr {max($peak, [dict get $values $id])}]
+    }
+    return $peak
+}
+
 # Worst pFET forward voltage and least rating margin
 proc junctions::evaluate {checks values} {
     set forward -1e9
@@ -112,11 +122,7 @@ proc junctions::evaluate {checks values} {
     set margin_name ""
     foreach check $checks {
         lassign $check name kind limit ids
-        set peak -1e9
-        foreach id $ids {
-            if {![dict exists $values $id]} { error "no value for $id of $name" }
-            set peak [expr {max($peak, [dict get $values $id])}]
-        }
+        set peak [peak $name $ids $values]
         if {$kind eq "pforward" && $peak > $forward} {
             set forward $peak
             set forward_name $name
@@ -146,11 +152,7 @@ proc junctions::evaluate_own {checks values} {
     foreach check $checks {
         lassign $check name kind limit ids
         if {![own_device $name]} continue
-        set peak -1e9
-        foreach id $ids {
-            if {![dict exists $values $id]} { error "no value for $id of $name" }
-            set peak [expr {max($peak, [dict get $values $id])}]
-        }
+        set peak [peak $name $ids $values]
         if {$margin_name eq "" || $limit - $peak < $margin} {
             set margin [expr {$limit - $peak}]
             set margin_name "$name ($kind)"
