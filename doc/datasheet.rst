@@ -486,7 +486,7 @@ Note that three items are open, all from the CI run of commit d3eaf6d. Over the 
 supply ramp the forward voltage reaches 0.42 to 0.52 V, while VDD is below 90 % of its level,
 because the illuminated photodiode holds VOUT above an unpowered VBULK. At ff, where VDD is the
 1.98 V rating of the 1.8 V class, the edges of the kit cells at the sequencer's outputs overshoot
-it by up to 0.12 V, and the project's own thin stages by up to 0.03 V (the detector's output
+it by up to 0.12 V, and the project's own thin stages by up to 0.03 V (the detector's gain
 stage). The shifter input stages and the auxiliary drivers are thick oxide for that reason.
 
 
@@ -540,8 +540,9 @@ These items are open, and signoff/pending lists each with its figures.
   routed sequencer's cells (best figure of the recorded attempts: -0.069 V). At ff VDD is 1.98 V,
   which is also the rating of the 1.8 V class, and the kit cells' own edges overshoot it. It is
   met at tt and ss.
-- The least margin of the project's own devices misses at ff by 0.030 V, at the detector's output
-  stage, and the core's main drivers come within 0.026 V. It is met at tt (0.091 V) and ss
+- The least margin of the project's own devices misses at ff by 0.030 V, at the detector's gain
+  stage (xmstage), and the core's main drivers come within 0.026 V (design run a2_seq_ff,
+  extracted core). It is met at tt (0.091 V) and ss
   (0.009 V).
 - The pFET forward voltage over the whole of both supply ramps reaches 0.42 to 0.52 V, against
   0.25 V, while VDD is below 90 % of its level. An illuminated photodiode holds VOUT above an

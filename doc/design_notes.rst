@@ -65,7 +65,7 @@ Sequence bench left run at ss (repair, N7)
   at 5 us for 1.5 us, pauses the clock from 9.5 to 11.5 us, disables from 15 to 16 us and collapses
   the supply from 19.5 us, which at ss leaves about 0.8 to 1.2 us of run before each change, and
   prints PGOOD's level just before each. A first version at 31 us took 18.4 minutes of CPU at ss
-  with ten other runs on the machine (run seq_ss); at 26.5 us the runs at tt, ss and ff took 15.3
+  with ten other runs on the machine (run seq_ss, extracted core); at 26.5 us the runs at tt, ss and ff took 15.3
   to 15.8 minutes of wall time with about six others (fault check of run faults_a2).
 
 Negative forward figures
@@ -300,8 +300,8 @@ PGOOD high in each supply ramp (review case N6)
 DETECT kicked below VSS by the gate (review case N6)
   With the gate's pFET next to PGOOD, PGOOD's fall when OFF rose coupled into DETECT through that
   pFET's overlap, and DETECT, held low only by the 0.5 uA sink, went 0.18 V below VSS at ff
-  (block bench, run pg_ff_pgbase; -0.19 V on the sequence bench, run seq_ff_a2). Three changes were
-  tried on the block bench at ff, reading DETECT's lowest level:
+  (block bench, schematic, run pg_ff_pgbase; -0.19 V on the sequence bench, extracted core, run
+  seq_ff_a2). Three changes were tried on the block bench at ff, reading DETECT's lowest level:
 
   .. list-table::
      :header-rows: 1
@@ -341,7 +341,8 @@ Pump bench stopped at a clock edge
   the core of before the thick-oxide stages (crash_v3), so it hung on the whole of the change and
   not on one device. VREF had only xmref's gate behind the 10 kohm of its source, and DECISION's
   edges kick it through that gate. With 200 fF of MIM on VREF the run passes with the same figures
-  as without the PGOOD capacitor to the fourth digit (crash_v4: 2.9196 V, 2.216 us), as it does
+  as without the PGOOD capacitor to the fourth digit (pump bench, extracted core, crash_v4:
+  2.9196 V, 2.216 us), as it does
   with the simulator's current tolerance raised to 0.1 nA (crash_v5). The capacitor is in the
   detector, and the simulator's tolerances are as before.
 
@@ -543,7 +544,7 @@ The pump's current is capped by ML2's threshold (review case N2)
 
 Wake at ss with low passives 4.12 us (review case N5)
   With res and cap low at ss, CL and CR are about 11 % smaller, the ceiling falls by as much, and
-  the net current into COUT by about three times as much. Three changes were tried against the
+  the net current into COUT by about three times as much. Two changes were tried against the
   pump bench at ss (signoff/boapump.toml) and at ss_passives_low (benches/blocks.toml); the last
   column is the efficiency at tt.
 

@@ -289,8 +289,8 @@ none does yet.
        window had not settled, because CL and CR are about 11 % smaller there and the net current
        into COUT falls about three times as much.
      - serious
-     - The changes of N2, in two recorded attempts, took the wake there to 2.82 us in a design run
-       (doc/design_notes.rst) and in ``make crossings``. The pump bench now runs at every crossing
+     - The changes of N2, in two recorded attempts, took the wake there to 2.82 us in design run pump_sspl_a2
+       (doc/design_notes.rst) and in ``make crossings``, extracted core. The pump bench now runs at every crossing
        with its rows.
      - pump_wake, pump_vout and pump_ripple rows of benches/blocks.toml at every crossing (``make
        crossings``).

@@ -76,7 +76,7 @@ xmoffp2 OFF RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * A high OFF turns on xmpoff and cuts the pull-up stack, so PGOOD is held low without a fight
 * whatever DETECT does while the comparator has no bias.
 xmpn PGOOD DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, so its overlap kicks DETECT little when xmpoff pulls PGOOD down
-xmpoff PGOOD OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; matches xmpn
+xmpoff PGOOD OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; PGOOD low within 0.8 ns of EN or RSTB falling
 * xmpp sits next to VDD, so that PGOOD's fall when OFF rises reaches DETECT only through the small
 * overlap of xmpn. With xmpp's drain on PGOOD that fall kicked DETECT, held low only by the sink,
 * 0.18 V below VSS at ff.

@@ -91,8 +91,8 @@ xshc1 HOLDB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xshc2 HSHL VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * main drivers, last two stages
-* 24/72 um: CL and its 0.4 pF bottom plate switch in about 2 ns, and the plate held high droops
-* little under a stroke's current, which the ceiling of 2fC(VDD - |Vtp|) feels directly
+* 24/72 um: the plate held high droops little under a stroke's current, which the ceiling of
+* 2fC(VDD - |Vtp|) feels directly; CL's plate rises 10 to 90 % in 5.2 ns at ss
 * 6/18 um: the left first stage drives the last stage's 96 um of gate at the same edge rate
 xdl1n DL MAINF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdl1p DL MAINF VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58

@@ -110,7 +110,7 @@ VOUT, which the illuminated photodiode holds about 0.45 V above an unpowered VBU
 rating margin is set by the 1.8 V kit cells' own edges, those of the routed sequencer's gate and
 port cells (MAINB's clock gate at -0.122 V), which overshoot the 1.98 V supply that is also their
 rating. The project's own devices come within 0.03 V of that rating at ff but not inside it, the
-worst being the detector's output stage. Each stands in signoff/pending with its analysis.
+worst being the detector's gain stage (xmstage, -0.030 V). Each stands in signoff/pending with its analysis.
 
 The pump's current is capped near 2fC(VDD - |Vtp|), about 360 uA at ss and 300 uA at ss with low
 passives with VOUT at 2.0 V (doc/datasheet.rst, Current ceiling), so it holds the specification's 200 uA at every
