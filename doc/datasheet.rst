@@ -6,7 +6,8 @@ amplifier of an optical-link receiver to bias its PIN photodiode. It runs from t
 gives at least 2.75 V at 200 uA on the photodiode's cathode, so the diode sees about 2 V of reverse
 bias above the 0.9 V input of the amplifier instead of 0.9 V, which lowers its capacitance and
 speeds up its response. Because the link's power states switch the pump on and off often, it wakes
-in under 3 us, and no pFET junction is forward-biased while it wakes, runs or sleeps.
+in under 3 us, and no pFET junction is forward-biased while it wakes, runs or sleeps on a settled
+supply.
 
 The pump is a cross-coupled doubler whose pFET transfer switches share one n-well (VBULK). That
 well is pumped to 2VDD by a dedicated nMOS bulk booster before the main clock starts, and a
@@ -86,6 +87,8 @@ reference VREF              1.200 V through 10 kohm
 load                        photodiode current up to 200 uA into a 0.9 V receiver input, with
                             1 pF and the photodiode's junction across it; steps to 1 mA for
                             1.5 us recover (see Load range)
+enable                      raise EN only once VDD has settled within its range, and keep VDD
+                            settled while EN is high
 ==========================  ====================================================================
 
 The corners used below are tt (1.80 V, 25 C), ss (1.62 V, -20 C, resistors and capacitors high)
@@ -320,27 +323,27 @@ Current ceiling
 
 In each half-period the lifted node (BL, near 2VDD) gives charge to VOUT through ML2, whose gate is
 the other node (BR), just precharged to about VDD. The stroke ends when BL has fallen to one pFET
-threshold above BR, so each stroke moves at most C(VDD - |Vtp|), and the pump carries at most
+threshold above BR, so each stroke moves at most C(VDD - \|Vtp\|), and the pump carries at most::
 
     I_max = 2 f C (VDD - |Vtp|)
 
-at f = 20 MHz, with C the flying capacitor and |Vtp| ML2's threshold at its body bias in the
+at f = 20 MHz, with C the flying capacitor and \|Vtp\| ML2's threshold at its body bias in the
 stroke, whatever the width of ML2 and MR2. The table gives it at each corner and crossing from the
 ceiling bench (benches/blocks/ceiling.sp: the extracted core with its kit capacitors, VOUT held
-by a source). C is a lone CL measured at the corner, and |Vtp| is that of a lone pFET of ML2's
+by a source). C is a lone CL measured at the corner, and \|Vtp\| is that of a lone pFET of ML2's
 kind, 10/0.5 um at 2 uA, taken on the line through its values at 0 and 0.4 V of body bias at the
 body bias of the last stroke at 2.8 V.
 
-================  =======  ======  ==========  ========  ========  ========  ========
-corner            C (pF)   VDD     body, |Vtp| equation  at 2.0 V  at 2.4 V  at 2.8 V
-================  =======  ======  ==========  ========  ========  ========  ========
-tt                20.1     1.80 V  0.67, 1.17  502 uA    566 uA    542 uA    469 uA
-ss                22.4     1.62 V  0.33, 1.22  361 uA    360 uA    343 uA    276 uA
-ff                17.8     1.98 V  1.02, 1.11  619 uA    731 uA    696 uA    608 uA
-ff_low_supply     17.8     1.62 V  0.37, 0.94  483 uA    469 uA    410 uA    234 uA
-ss_passives_low   17.8     1.62 V  0.34, 1.22  286 uA    301 uA    287 uA    233 uA
-ff_passives_high  22.4     1.98 V  1.02, 1.11  779 uA    846 uA    805 uA    701 uA
-================  =======  ======  ==========  ========  ========  ========  ========
+================  =======  ======  =============  ========  ========  ========  ========
+corner            C (pF)   VDD     body, \|Vtp\|  equation  at 2.0 V  at 2.4 V  at 2.8 V
+================  =======  ======  =============  ========  ========  ========  ========
+tt                20.1     1.80 V  0.67, 1.17     502 uA    566 uA    542 uA    469 uA
+ss                22.4     1.62 V  0.33, 1.22     361 uA    360 uA    343 uA    276 uA
+ff                17.8     1.98 V  1.02, 1.11     619 uA    731 uA    696 uA    608 uA
+ff_low_supply     17.8     1.62 V  0.37, 0.94     483 uA    469 uA    410 uA    234 uA
+ss_passives_low   17.8     1.62 V  0.34, 1.22     286 uA    301 uA    287 uA    233 uA
+ff_passives_high  22.4     1.98 V  1.02, 1.11     779 uA    846 uA    805 uA    701 uA
+================  =======  ======  =============  ========  ========  ========  ========
 
 The tt and ff rows come from runs ceiling_tt_final and ceiling_ff_final and the others from
 ``make crossings`` (doc/crossings.rst), all on the extracted core. At 1.62 V the equation meets
@@ -372,9 +375,18 @@ after VOUT crosses the falling trip, the comparator's own delay (see Electrical 
 Power states
 ------------
 
-Drive EN high to wake the pump and low to put it to rest. The sequencer moves through the states
-below on the 20 MHz clock. RSTB from the supervisor (a supply below its power-on level, or a clock
-missing for about 85 ns at tt) returns it to rest from any state, like EN low.
+Drive EN high to wake the pump and low to put it to rest. Raise EN only once VDD has settled. A
+supply that still rises while the pump runs forward-biases the transfer switches beyond 0.25 V,
+because in run the booster refreshes VBULK for only two of every 16 aux periods. EN tied high
+through a 10 us supply ramp at ff, and VDD rising from 1.62 to 1.98 V within a few microseconds in
+run, both fail that limit.
+
+The sequencer moves through the states below on the 20 MHz clock. RSTB from the supervisor (low
+for a fixed delay from the start of a supply ramp, not while the supply is below a level, so that
+on a slow ramp it rises before VDD is within its range, or low once the clock has been missing for
+100 to 200 ns) returns it to rest from any state, like EN low. In the crossing record (``make
+crossings``, doc/crossings.rst, supervisor's schematic) that time runs from 104 ns at ss with low
+passives to 196 ns at ff with high passives.
 
 ========  ==============================  ===========  ===========  ========  =================
 state     entered when                    main clock   aux clocks   BLOCK     VOUT
@@ -548,7 +560,7 @@ These items are open, and signoff/pending lists each with its figures.
   0.25 V, while VDD is below 90 % of its level. An illuminated photodiode holds VOUT above an
   unpowered VBULK (tt and ff), and after a short supply collapse booster nodes are still charged
   (ss).
-- The current ceiling of 2fC(VDD - |Vtp|) limits a lasting load to well under 400 uA at ss (see
+- The current ceiling of 2fC(VDD - \|Vtp\|) limits a lasting load to well under 400 uA at ss (see
   Current ceiling and Load range).
 - The MAIN and MAINB clock gates are not timed by the flow (review case M6), and the right main
   driver's first stage is sized for the 0.15 ns by which MAINB leads MAIN out of the routed

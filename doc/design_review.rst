@@ -314,3 +314,8 @@ none does yet.
        to PGOOD after it. The datasheet states what a load above the ceiling does.
      - step_from_run, pause_from_run, disable_from_run and collapse_from_run rows on the sequence
        bench at every corner.
+   * - P10
+     - Run can start while the supply still rises, and the booster's refresh falls behind 2VDD.
+     - serious
+     - EN only on a settled supply, stated in the datasheet and README. The circuit fix is not built.
+     - none yet

@@ -11,7 +11,7 @@ xip1 POR PORB VDD VSS supervisor_inverter
 xip2 PORB PORQ VDD VSS supervisor_fast_inverter
 
 * missing clock, one timer for each level
-* 500 kohm into 0.4 pF: RSTB falls about 85 ns after the last clock edge at tt
+* 500 kohm into 0.4 pF: RSTB falls 100 to 200 ns after the last clock edge (crossing record)
 * Every stage after a fast edge is short-channel. Long-channel stages there let their own gate
 * overlap kick CLKB, OKH and OKL 0.1 to 0.15 V beyond the rails at ff.
 xic CLK CLKB VDD VSS supervisor_fast_inverter

@@ -2,11 +2,11 @@
 
 boapump is a SKY130 voltage doubler that biases the PIN photodiode of an optical-link receiver from
 the 1.8 V rail. It delivers at least 2.75 V at 200 uA and wakes within 3 us. No pFET junction is
-forward-biased while it wakes, runs and sleeps, because the shared n-well VBULK of its pFET
-switches is pumped to 2VDD by a dedicated nMOS booster before the main pump is clocked, and is
-held there by the booster alone while the pump runs (dedicated bulk pumping and blocking, after
-"CMOS cross-coupled charge pump with improved latch-up immunity", IEICE Electronics Express, 2009,
-sections 2 and 3).
+forward-biased while it wakes, runs and sleeps on a settled supply, because the shared n-well
+VBULK of its pFET switches is pumped to 2VDD by a dedicated nMOS booster before the main pump is
+clocked, and is held there by the booster alone while the pump runs (dedicated bulk pumping and
+blocking, after "CMOS cross-coupled charge pump with improved latch-up immunity", IEICE
+Electronics Express, 2009, sections 2 and 3).
 
 ```
              EN   CLK  VREF
@@ -110,7 +110,9 @@ VOUT, which the illuminated photodiode holds about 0.45 V above an unpowered VBU
 rating margin is set by the 1.8 V kit cells' own edges, those of the routed sequencer's gate and
 port cells (MAINB's clock gate at -0.122 V), which overshoot the 1.98 V supply that is also their
 rating. The project's own devices come within 0.03 V of that rating at ff but not inside it, the
-worst being the detector's gain stage (xmstage, -0.030 V). Each stands in signoff/pending with its analysis.
+worst being the detector's gain stage (xmstage, -0.030 V). Each stands in signoff/pending with its
+analysis, and the lock marks the ratings row out of reach with the records of attempts 6, 8 and 9
+in doc/attempts/.
 
 The pump's current is capped near 2fC(VDD - |Vtp|), about 360 uA at ss and 300 uA at ss with low
 passives with VOUT at 2.0 V (doc/datasheet.rst, Current ceiling), so it holds the specification's 200 uA at every
