@@ -379,7 +379,8 @@ Drive EN high to wake the pump and low to put it to rest. Raise EN only once VDD
 supply that still rises while the pump runs forward-biases the transfer switches beyond 0.25 V,
 because in run the booster refreshes VBULK for only two of every 16 aux periods. EN tied high
 through a 10 us supply ramp at ff, and VDD rising from 1.62 to 1.98 V within a few microseconds in
-run, both fail that limit.
+run, both fail that limit in whole-circuit runs on the extracted core that no bench of the project
+repeats.
 
 The sequencer moves through the states below on the 20 MHz clock. RSTB from the supervisor (low
 for a fixed delay from the start of a supply ramp, not while the supply is below a level, so that

@@ -2,7 +2,7 @@
 .subckt supervisor CLK RSTB VDD VSS
 
 * power-on delay
-* 500 kohm into 2 pF: about 0.7 us past a settled supply
+* 500 kohm into 2 pF: RSTB rises 0.85 to 1.22 us after a 1 us ramp starts (crossing record)
 xrp VDD POR VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xcp POR VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * dump the delay node into a falling supply
